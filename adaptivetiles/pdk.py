@@ -1,0 +1,148 @@
+# ==============================================================================
+# pdk.py : SKY130 layers, drawing rules and device table
+# ==============================================================================
+
+import os
+from dataclasses import dataclass
+
+NAME = "sky130A"
+GRID = 5          # manufacturing grid, nm
+DBU = 0.001       # database unit, um
+
+# ------------------------------------------------------------------------------
+# GDS layers (layer, datatype)
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell":      (64, 20),
+    "diff":       (65, 20),
+    "tap":        (65, 44),
+    "poly":       (66, 20),
+    "licon":      (66, 44),
+    "npc":        (95, 20),
+    "nsdm":       (93, 44),
+    "psdm":       (94, 20),
+    "lvtn":       (125, 44),
+    "hvtp":       (78, 44),
+    "li1":        (67, 20),
+    "li1.label":  (67, 5),
+    "mcon":       (67, 44),
+    "met1":       (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin":   (68, 16),
+    "via":        (68, 44),
+    "met2":       (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin":   (69, 16),
+    "boundary":   (235, 4),
+}
+
+# ------------------------------------------------------------------------------
+# Rule values, nm, each with the kit rule it comes from
+# ------------------------------------------------------------------------------
+
+RULES = {
+    "diff_width":          150,   # difftap.1
+    "gate_width_min":      420,   # difftap.2, narrowest channel
+    "diff_space":          270,   # difftap.3
+    "poly_width":          150,   # poly.1a
+    "poly_space":          210,   # poly.2
+    "poly_diff_space":      75,   # poly.4
+    "sd_extension":        250,   # poly.7, diffusion beyond gate
+    "poly_endcap":         130,   # poly.8, gate beyond diffusion
+    "licon":               170,   # licon.1
+    "licon_space":         170,   # licon.2
+    "diff_licon_enc":       40,   # licon.5a
+    "diff_licon_enc_end":   60,   # licon.5c, two opposite sides
+    "tap_licon_enc_end":   120,   # licon.7
+    "poly_licon_enc":       50,   # licon.8
+    "poly_licon_enc_end":   80,   # licon.8a, two opposite sides
+    "licon_gate_space":     55,   # licon.11
+    "poly_licon_diff":     190,   # licon.14
+    "npc_licon_enc":       100,   # npc.5
+    "npc_width":           270,   # npc.1
+    "li_width":            170,   # li.1
+    "li_space":            170,   # li.3
+    "li_licon_enc_end":     80,   # li.5, two opposite sides
+    "li_area":           56100,   # li.6, nm2 / 1000
+    "mcon":                170,   # ct.1
+    "mcon_space":          190,   # ct.2
+    "met1_width":          140,   # m1.1
+    "met1_space":          140,   # m1.2
+    "met1_mcon_enc":        30,   # m1.4
+    "met1_mcon_enc_end":    60,   # m1.5, two opposite sides
+    "met1_area":         83000,   # m1.6, nm2 / 1000
+    "via":                 150,   # via.1a
+    "via_space":           170,   # via.2
+    "met1_via_enc":         55,   # via.4a
+    "met1_via_enc_end":     85,   # via.5a, two opposite sides
+    "met2_width":          140,   # m2.1
+    "met2_space":          140,   # m2.2
+    "met2_via_enc":         55,   # m2.4
+    "met2_via_enc_end":     85,   # m2.5, two opposite sides
+    "implant_diff_enc":    125,   # nsd.5a, psd.5a
+    "implant_width":       380,   # nsd.1, psd.1
+    "latchup_distance":  15000,   # LU.2, p-tap to any nfet diffusion
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class DeviceKind:
+    name: str          # kit device name without prefix
+    polarity: str      # "n" or "p"
+    implant: str       # source/drain implant layer
+    threshold: str     # extra threshold implant layer, or ""
+    l_min: float       # um
+    w_min: float       # um, per finger
+
+    @property
+    def model(self):
+        return "sky130_fd_pr__" + self.name
+
+
+DEVICES = {
+    "nfet_01v8":     DeviceKind("nfet_01v8",     "n", "nsdm", "",     0.15, 0.42),
+    "pfet_01v8":     DeviceKind("pfet_01v8",     "p", "psdm", "",     0.15, 0.42),
+    "nfet_01v8_lvt": DeviceKind("nfet_01v8_lvt", "n", "nsdm", "lvtn", 0.15, 0.42),
+    "pfet_01v8_lvt": DeviceKind("pfet_01v8_lvt", "p", "psdm", "lvtn", 0.35, 0.42),
+}
+
+# Rows of the first release are nfet only; pfet rows need the n-well drawing.
+DRAWN = ("nfet_01v8",)
+
+
+class PdkError(ValueError):
+    pass
+
+
+def device(name):
+    if name not in DEVICES:
+        raise PdkError(f"unknown device '{name}' (known: {', '.join(sorted(DEVICES))})")
+    if name not in DRAWN:
+        raise PdkError(f"device '{name}' has no row drawing yet (drawn: {', '.join(DRAWN)})")
+    return DEVICES[name]
+
+
+def to_nm(um):
+    return int(round(um * 1000))
+
+
+def on_grid(um):
+    return to_nm(um) % GRID == 0
+
+
+def snap_up(nm):
+    return -(-nm // GRID) * GRID
+
+
+def snap_down(nm):
+    return (nm // GRID) * GRID
+
+
+def model_library():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return os.path.join(root, NAME, "libs.tech", "combined", "sky130.lib.spice")
