@@ -214,13 +214,13 @@ def mirror(dev="nfet_01v8", w=2.0, l=1.0, ratio=None, pattern=None, dummies=1, n
     ports = ["IN"] + [drains[letter] for letter in outputs] + [body]
 
     devices = [
-        Device(name=letter, kind=dev, w=finger, l=l,
+        Device(name=letter, kind=dev, w=finger, l=float(l),
                fingers=per_slot[letter] * pattern.count(letter),
                d=drains[letter], g="IN", s=body, b=body)
         for letter in letters
     ]
     if dummies:
-        devices.append(Device(name="DUMMY", kind=dev, w=finger, l=l, fingers=2 * dummies,
+        devices.append(Device(name="DUMMY", kind=dev, w=finger, l=float(l), fingers=2 * dummies,
                               d=body, g=body, s=body, b=body, dummy=True))
 
     sequence = ["DUMMY"] * dummies

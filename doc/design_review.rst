@@ -1,0 +1,128 @@
+.. ============================================================================
+.. design_review.rst : review findings of the architecture and their coverage
+.. ============================================================================
+
+=============
+Design review
+=============
+
+The architecture of adaptivetiles and of its first block, ``ldo_fvf``, was
+reviewed before any design work by reviewers who had no part in the plan and
+read only the request, the locked limits and the plan. Every finding is a case
+that fails, worked through with concrete numbers, and the plan was changed for
+every finding except the part of R10 that was rejected. Build steps are those
+of the build order in *adaptivetiles architecture*, section 6. Only step 1
+exists today (the package, the nfet MOS row drawing and the ``mirror`` tile
+``tailmirror``, signed off through ``signoff/tiles.toml`` with DRC in KLayout
+and Magic, LVS, PEX and the ratio testbench ``benches/mirror.sp``). A finding
+that nothing covers yet names the step and the ``signoff/pending`` row that
+will cover it.
+
+1. Findings of the architecture review
+======================================
+
+The findings R1 to R10 of *Design review of the architecture plan* are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The 100 uA to 5 mA step slews VOUT at 4.9 mV/us, which drives only 4.9 nA through a 1 pF Ccap against 5 to 20 nA of FVF bias. MN2 never cuts off and node C moves by 10 to 130 mV. An inverter whose threshold follows VIN and the corner then either never trips or stays tripped at rest, drawing 10 to 30 uA against the specification's 1.5 uA Iq.
+     - Ccap of 3 to 5 pF and MP1 at 2 to 3 nA, so that Ccap carries at least twice the MP1 current at 1.4 mV/us at ``ff_hot``. The detector is a current comparator on node C whose threshold follows the FVF bias.
+     - Nothing yet. The detector trip cases of the FVF study (trip at 1 and 4.9 mV/us, no trip at DC or on the line step, every corner and both VIN ends) come at build step 5 under ``adaptivetiles:fvf:trip``. The ``ldo_fvf:spec:iq`` and ``ldo_fvf:spec:undershoot`` rows follow from step 6.
+   * - R2
+     - high
+     - A tail of 0.5 to 1% of the load gives the amplifier 0.5 to 1 uA at 100 uA of load, enough to move the pass gate within 6 to 12 us. The undershoot stays near 30 to 60 mV without any boost, and the faults that shrink the boost mirror or open Ccap pass the row uncaught.
+     - Boost-off undershoot is a design figure of the loop study at every corner. Scheme A (fixed 60 nA tail up to about 1 mA, Miller-type Rc and Cc, tail added above a load threshold) is preferred where it meets the other rows. If no scheme leaves the row to the boost, both undershoot faults are listed as misses with the analysis, and the design is not weakened.
+     - Nothing yet. The loop study at build step 6 (``adaptivetiles:study:loop``), and the fault entries at step 7 (``faults:boost_mirror_shrink``, ``faults:ccap_open``).
+   * - R3
+     - high
+     - The user's ``--ratio 1:4 --pattern ABBBBA`` holds two A and four B letters. Read as one unit per letter this is 1:2, so the command either exits 2 or draws a mirror that fails its ratio testbench.
+     - A letter is a slot. With ``--ratio`` the units of each device are spread evenly over its slots, at one finger width for the whole tile. The user's command draws A at 2 um and B at 8 um in total.
+     - Covered. ``tests/test_cli.py`` runs the exact user command and checks 2 um of A against 8 um of B, and checks that ``--w 0.5`` with 1:4 on ABBBBA exits 2. The ``tailmirror`` rows ``ratio_err`` and ``ratio_spread`` of ``signoff/tiles.toml`` hold the drawn ratio.
+   * - R4
+     - high
+     - MN1, MN2, MP1, the detector, the inverter and the series switches share neither gate nor source, so neither the mirror nor the pair primitive can draw them. Nothing writes the ``build/fvf`` that ``adaptivetiles ring --around build/fvf`` needs.
+     - A general unit array whose letters name their own drain, gate, source and body nets, with nfet and pfet rows in one tile. Mirror, pair, MIM array and resistor string are presets of it. Every LDO sub-block is a named block with its own cell, built by ``adaptivetiles block NAME``.
+     - Nothing yet. The array comes at build step 2 (``adaptivetiles:array``) and the ``ring`` command at step 3 (``adaptivetiles:cli:ring``). The sub-blocks and a test that ``adaptivetiles ring --around build/fvf`` builds come at step 6 (``adaptivetiles:cli:block``), and DRC and LVS of ``fvf`` at step 7 (``ldo_fvf:drc``, ``ldo_fvf:lvs``).
+   * - R5
+     - medium
+     - The first loop model takes the amplifier Gm at the weak-inversion limit (gm/ID of 30 per volt) at 12 uA per device, five to seven times what an ``eapair``-sized pair gives there. It also leaves 0.3 to 0.5 pF off the 1 MOhm divider tap. Together these drop the margin at 5 mA from 66 to about 28 deg, and the feed-forward lead loses 5 to 11 deg.
+     - The loop study of the sized circuit takes Gm and output resistance from the gm/ID tables at each corner, includes the tap capacitance, and records phase margin, T at 100 kHz, PSRR and boost-off undershoot at every corner and load.
+     - Nothing yet. The gm/ID tables at build step 5 (``adaptivetiles:gmid:tables``) and the loop study at step 6 (``adaptivetiles:study:loop``), then the ``ldo_fvf:spec:pm_boost_off`` and ``ldo_fvf:spec:pm_boost_on`` rows.
+   * - R6
+     - medium
+     - At 100 kHz the 1 uF load is 1.59 Ohm, so 40 dB of PSRR allows 6.3 mS from VIN to VOUT. With the pass gate following only half of VIN and a pass gm of 40 to 60 mS, the loop needs abs(1+T) of 3 to 5 at 100 kHz. The margins above leave PSRR within 3 dB of the limit or below it.
+     - The amplifier output is referred to VIN at 100 kHz (cascoded NMOS sink or Cc to VIN), and the loop study records PSRR at ``ss_cold``, ``ss_hot`` and ``sf`` before layout.
+     - Nothing yet. The loop study at build step 6 (``adaptivetiles:study:loop``) and the ``ldo_fvf:spec:psrr_100k`` row.
+   * - R7
+     - medium
+     - At ``ff_hot`` with no load the pass may carry only the 340 nA of the divider. With L 0.35 um and an amplifier output that stops 0.15 V below VIN, the pass conducts 0.75 to 2.2 uA. The amplifier output device leaves saturation and VOUT drifts up where ``vout_err_hi`` is judged.
+     - The pass current at the upper swing limit of the amplifier must stay below half the lowest divider current. The pass uses L 0.5 um (about 1 nA per 100 um at VSG 0) and the amplifier output reaches within 0.1 V of VIN.
+     - Nothing yet. Sizing at build step 5, then the ``dcreg`` and ``iq`` testbenches at ``ff_hot`` from step 6 (``ldo_fvf:spec:vout_err_hi``, ``ldo_fvf:spec:iq``).
+   * - R8
+     - medium
+     - ``signoff`` plants each fault in a copy that keeps the built layout unless the entry rebuilds it. Both planned patches would leave the clean GDS and SPICE in place, and neither fault would be caught.
+     - Every ``[[fault]]`` entry rebuilds with ``build = "make block"`` on relative paths. A test holds that the reference netlist rebuilt under ``ccap_open`` equals the clean one.
+     - Nothing yet. The fault entries and that test come at build step 7 (``faults:boost_mirror_shrink``, ``faults:ccap_open``, ``ldo_fvf:faults``).
+   * - R9
+     - medium
+     - About 500 runs, 42 of them transients of a 1 uF regulator at 0.5 to 3 minutes each, plus three fault copies, put CI at 51 to 105 minutes against its 60.
+     - The mismatch rows sweep line and load inside each run (210 runs instead of 420), the load step keeps only the rising edge, start-up stops just past 2 ms and the stretch aggressor runs at three corners. Testbench times are measured on 2 cores at build step 6, before the faults are added.
+     - Nothing yet. Timed runs at build step 6, recorded in the loop study report (``adaptivetiles:study:loop``), then the CI duration from step 7 on.
+   * - R10
+     - medium, in part rejected
+     - The plan was read as leaving locked pending rows with nothing failing under them at early steps, with no way to list a row again once it was dropped.
+     - Rejected in part, because the lock check accepts any project row that matches a locked row, so a row can be listed again when its family arrives failing. The plan now states the rule. A ``signoff`` row stands only while an item fails under it, unbuilt items stand under the project's own keys, and failing tests or probe finds stand as ``tests:`` or ``misses:`` rows.
+     - Covered by the lock comparison of ``signoff run`` and the ``signoff/pending`` list that CI prints.
+
+2. Cases of the second review
+=============================
+
+A second review of the plan worked three more cases through the detector and
+the load-step testbench. None of the circuits they concern exists yet, so none
+has been simulated. Every number below was recomputed once by hand and holds,
+with the one assumption stated in its row. The cases are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 38 28 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - State
+   * - S1
+     - high
+     - Mismatch can leave the boost on for good. At rest the MN2 copy of the comparator sinks the MP1 current against a pfet source of half that current. In weak inversion this 2:1 margin is n·VT·ln 2, about 18 mV of threshold error at -40 C (VT 20.1 mV, n about 1.3). With 7 mV rms of combined nfet and pfet pair mismatch that is 2.6 sigma, and about 0.5% of parts cross it. The comparator is then asserted at DC and the boost draws 10 to 30 uA against the specification's 1.5 uA Iq. The ``iq`` row and the detector study run without mismatch, and the only mismatch rows measure VOUT error, which stays within limits with the boost on.
+     - When the parts are built, the detector DC case and the ``iq`` testbench run with mismatch samples at every corner. The comparator must stay off and Iq must stay below 1.5 uA at 3 sigma.
+     - Not built yet. Listed as ``misses:detector_dc_mismatch``, covered at build step 5 (detector study) and step 8 (``iq`` with mismatch).
+   * - S2
+     - high
+     - Settling is judged against a final VOUT that may not have settled. The ``loadstep`` run ends about 60 us after the edge. An 80 mV dip whose bottom falls about 20 us after the edge and recovers with a 100 us time constant is still 54 mV low at 60 us (1.146 V). The 3% band around 1.146 V (1.112 V to 1.180 V) is entered about 4 us after the edge on the way down and the dip never leaves it, so the testbench reports about 4 us. Against 1.2 V the true settling is about 100 us, twice the specification's 50 us. With the recovery counted from the edge instead, VOUT at 60 us is 44 mV low and the true settling about 80 us, which still fails.
+     - The final VOUT is taken from a separate DC operating point at 5 mA, and VOUT must stay within 3% of it from 50 us to the end of the run.
+     - Not built yet. Listed as ``misses:loadstep_final_value``, covered when the ``loadstep`` testbench is written at build step 6.
+   * - S3
+     - high
+     - The sub-nA output current of the comparator can use up the undershoot time. Once MN2 cuts off, only the pfet source (half the MP1 current, 1 nA typical and below 0.8 nA at ``ss_cold`` with a PTAT bias) charges the comparator output. 20 fF of gate, drain and wiring capacitance takes 20 us to reach 0.8 V, and at 4.9 mV/us VOUT is then about 100 mV low before the boost starts. The schematic without wiring capacitance can pass, and the failure appears only after layout.
+     - The MN2 copy and the pfet source of the comparator are scaled up together by about ten, keeping their ratio. The detector study gets a trip-delay limit at ``ss_cold`` with estimated wiring capacitance on the comparator output.
+     - Not built yet. Listed as ``misses:detector_trip_delay``, covered at build step 5 (detector trip cases).
+
+3. Upkeep of the table
+======================
+
+A row changes when the test or run that covers it lands, and its last column
+then names that test or ``signoff`` row in place of the build step. Later work
+that changes the architecture is reviewed in the same way, by one reviewer who
+had no part in it and reads only the requirements and the changed plan. Its
+findings are added here with the same columns.
