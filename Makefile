@@ -4,7 +4,7 @@
 
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-TILES   := tailmirror
+TILES   := tailmirror mirror_short mirror_wide mirror_three mirror_fine
 SOURCES := $(wildcard adaptivetiles/*.py) pyproject.toml
 
 .PHONY: all install tiles signoff test clean
@@ -18,7 +18,6 @@ all: signoff
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
@@ -33,6 +32,19 @@ tiles: $(foreach tile,$(TILES),build/$(tile).gds)
 build/tailmirror.gds: $(SOURCES) | install
 	$(PYTHON) -m adaptivetiles tile mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:4 \
 	    --pattern ABBBBA --dummies 1 -o build/tailmirror
+
+# drawing variants: shortest L and narrowest finger, two dummies, three devices, 1:8
+build/mirror_short.gds: $(SOURCES) | install
+	$(PYTHON) -m adaptivetiles tile mirror --w 0.84 --l 0.15 --ratio 1:1 --pattern ABBA -o build/mirror_short
+
+build/mirror_wide.gds: $(SOURCES) | install
+	$(PYTHON) -m adaptivetiles tile mirror --w 5 --l 0.5 --ratio 1:2 --pattern ABBA --dummies 2 -o build/mirror_wide
+
+build/mirror_three.gds: $(SOURCES) | install
+	$(PYTHON) -m adaptivetiles tile mirror --w 1 --l 4 --pattern ABCCBA -o build/mirror_three
+
+build/mirror_fine.gds: $(SOURCES) | install
+	$(PYTHON) -m adaptivetiles tile mirror --w 0.84 --l 0.18 --ratio 1:8 -o build/mirror_fine
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

@@ -81,7 +81,7 @@ RULES = {
     "met2_via_enc":         55,   # m2.4
     "met2_via_enc_end":     85,   # m2.5, two opposite sides
     "implant_diff_enc":    125,   # nsd.5a, psd.5a
-    "implant_width":       380,   # nsd.1, psd.1
+    "implant_width":       380,   # nsd.1 and nsd.2, psd.1 and psd.2
     "latchup_distance":  15000,   # LU.2, p-tap to any nfet diffusion
 }
 

@@ -83,3 +83,23 @@ ratio_spread    sigma of             tt, 30      4.5        14         %
 ==============  ===================  ==========  =========  =========  =======
 
 These estimates and limits were written before the bench was first run.
+
+4. Results
+==========
+
+The figures below come from ``signoff run signoff/tiles.toml`` on the netlist
+that Magic extracted from ``build/tailmirror.gds``, as run in CI. They are
+listed in the following table.
+
+==============  ==========  =====================  ==========
+Row             Corner      Value                  Limit
+==============  ==========  =====================  ==========
+ratio_err       tt          -0.0000081%            +-0.5%
+ratio_err       ss_cold     -0.00000002%           +-0.5%
+ratio_err       ff_hot      -0.0036%               +-0.5%
+ratio_spread    tt          sigma 9.99%            4.5 to 14%
+==============  ==========  =====================  ==========
+
+The systematic error stays below the 0.01% estimate at every corner, with its
+largest value at ``ff_hot``. Its cause there was not traced. The sigma of 9.99% lies inside the
+estimated band of 9.2% to 10.7%.

@@ -47,6 +47,13 @@ def test_user_mirror_command(workdir):
         assert line.split()[1:5] == ["VSS"] * 4
 
 
+def test_gds_command_redraws_the_plan(workdir):
+    assert run_cli(USER_MIRROR, workdir).returncode == 0
+    result = run_cli(["gds", "build/tailmirror.plan", "-o", "again.gds"], workdir)
+    assert result.returncode == 0, result.stderr
+    assert (workdir / "again.gds").read_bytes() == (workdir / "build" / "tailmirror.gds").read_bytes()
+
+
 def test_netlist_equals_written_spice(workdir):
     assert run_cli(USER_MIRROR, workdir).returncode == 0
     listed = run_cli(["netlist", "build/tailmirror.plan"], workdir)

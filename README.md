@@ -84,6 +84,17 @@ from written estimates in `doc/` before their benches are run.
 |---|---|---|---|
 | `tailmirror` | `nfet_01v8`, 1:4, ABBBBA, one dummy each side | `ratio_err`, `ratio_spread` | `doc/tailmirror.rst` |
 
+Four drawing variants of `mirror` are signed off in DRC, LVS and PEX only, with
+no bench, to hold the drawing at the corners of its range. They are listed in
+the following table.
+
+| Cell | Drawn |
+|---|---|
+| `mirror_short` | L 0.15 um, 0.42 um fingers, 1:1 on ABBA |
+| `mirror_wide` | L 0.5 um, 1:2 on ABBA, two dummies each side |
+| `mirror_three` | L 4 um, three devices on ABCCBA |
+| `mirror_fine` | L 0.18 um, 1:8 on the default pattern |
+
 ## 5. Open items
 
 `signoff/pending` is the one list of open items, and CI prints it. The review
