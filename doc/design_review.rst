@@ -6,15 +6,17 @@
 Design review
 =============
 
-The architecture of adaptivetiles and of its first block, ``ldo_fvf``, was
-reviewed before any design work by reviewers who had no part in the plan and
-read only the request, the locked limits and the plan. Every finding is a case
+*Design review of the architecture plan* records the review of the plan of
+adaptivetiles and of its first block, ``ldo_fvf``, held before any design work
+by reviewers who had no part in the plan and read only the request, the locked
+limits and the plan. Every finding is a case
 that fails, worked through with concrete numbers, and the plan was changed for
 every finding except the part of R10 that was rejected. Build steps are those
 of the build order in *adaptivetiles architecture*, section 6. Only step 1
 exists today (the package, the nfet MOS row drawing and the ``mirror`` tile
-``tailmirror``, signed off through ``signoff/tiles.toml`` with DRC in KLayout
-and Magic, LVS, PEX and the ratio testbench ``benches/mirror.sp``). A finding
+``tailmirror`` with four drawing variants, signed off through
+``signoff/tiles.toml`` with DRC in KLayout and Magic, LVS, PEX and the ratio
+testbench ``benches/mirror.sp``). A finding
 that nothing covers yet names the step and the ``signoff/pending`` row that
 will cover it.
 

@@ -73,14 +73,13 @@ is applied at half its size.
 
 The limits of both rows are listed in the following table.
 
-==============  ===================  ==========  =========  =========  =======
-Row             Figure               Corners     Min        Max        Unit
-==============  ===================  ==========  =========  =========  =======
-ratio_err       mirror.ratio_err_pct tt, ss_cold -0.5       0.5        %
-                                     ff_hot
-ratio_spread    sigma of             tt, 30      4.5        14         %
-                mirror.ratio_err_pct samples
-==============  ===================  ==========  =========  =========  =======
+==============  ========================  ===================  =====  =====  ====
+Row             Figure                    Corners              Min    Max    Unit
+==============  ========================  ===================  =====  =====  ====
+ratio_err       mirror.ratio_err_pct      tt, ss_cold, ff_hot  -0.5   0.5    %
+ratio_spread    sigma of                  tt, 30 samples       4.5    14     %
+                mirror.ratio_err_pct
+==============  ========================  ===================  =====  =====  ====
 
 These estimates and limits were written before the bench was first run.
 
