@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import os
 import sys
 
 from . import pdk, plan as planfile
@@ -54,7 +55,6 @@ def _parser():
 
 
 def _name(prefix):
-    import os
     name = os.path.basename(prefix)
     if not name or not name.replace("_", "a").isalnum() or not name[0].isalpha():
         raise PlanError(f"output name '{name}' must be a letter followed by letters, digits or '_'")

@@ -21,6 +21,13 @@ class Tile:
     def __init__(self, plan, folder="build"):
         self.plan = plan
         self.folder = folder
+        self._layout = None
+
+    def layout(self):
+        """The drawn layout, built once; raises PlanError for a plan that cannot be drawn."""
+        if self._layout is None:
+            self._layout = tiler.layout(self.plan)[0]
+        return self._layout
 
     @property
     def name(self):
@@ -31,13 +38,13 @@ class Tile:
 
     def gds(self, path=None):
         path = path or os.path.join(self.folder, self.name + ".gds")
-        return tiler.write_gds(self.plan, path)
+        return tiler.save_gds(self.layout(), path)
 
     def write(self, prefix):
         """Write PREFIX.plan, PREFIX.gds and PREFIX.spice, checking everything first."""
         text = planfile.dumps(self.plan)
         spice = self.spice()
-        tiler.layout(self.plan)
+        self.layout()
         planfile.write_text(prefix + ".plan", text)
         planfile.write_text(prefix + ".spice", spice)
         self.gds(prefix + ".gds")
@@ -239,5 +246,6 @@ def mirror(dev="nfet_01v8", w=2.0, l=1.0, ratio=None, pattern=None, dummies=1, n
     result = Plan(name=name, generator="mirror", params=params, ports=ports,
                   devices=devices, rows=[row], labels={port: port for port in ports})
     planfile.check(result)
-    tiler.layout(result)
-    return Tile(result)
+    tile = Tile(result)
+    tile.layout()
+    return tile

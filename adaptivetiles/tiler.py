@@ -12,6 +12,7 @@ from .devices import DrawError, box, label, strip, via
 from .plan import PlanError
 
 R = pdk.RULES
+END_STRAP_CENTER = devices.END_STRAP_GAP + devices.STRIP // 2
 
 
 def finger_nets(dev, flip):
@@ -114,7 +115,6 @@ def draw_row(plan, row, cell, y0):
         return track_center[net]
 
     # islands and gates
-    cell_y = kdb.Trans(0, y0)
     sub = cell.layout().create_cell(f"{cell.name}_row{y0}")
     x = devices.SIDE_MARGIN
     node_x = []
@@ -197,11 +197,8 @@ def draw_row(plan, row, cell, y0):
         c = center - y0
         box(sub, "met2", 100, c - devices.TRACK_WIDTH // 2, tile_right - 100, c + devices.TRACK_WIDTH // 2)
 
-    cell.insert(kdb.CellInstArray(sub.cell_index(), cell_y))
+    cell.insert(kdb.CellInstArray(sub.cell_index(), kdb.Trans(0, y0)))
     return top, tile_right, track_center
-
-
-END_STRAP_CENTER = devices.END_STRAP_GAP + devices.STRIP // 2
 
 
 # ------------------------------------------------------------------------------
@@ -214,17 +211,18 @@ def layout(plan):
     lay = kdb.Layout()
     lay.dbu = pdk.DBU
     top = lay.create_cell(plan.name)
+    row_pitch = devices.TAP_GAP + devices.TAP_HEIGHT + 300
     y = 0
+    row_top = 0
     right = 0
     tracks = {}
-    bottom = -devices.TAP_GAP - devices.TAP_HEIGHT - 300
     try:
         for row in plan.rows:
             row_top, row_right, centers = draw_row(plan, row, top, y)
             right = max(right, row_right)
             for net, center in centers.items():
                 tracks.setdefault(net, center)
-            y = row_top + devices.TAP_GAP + devices.TAP_HEIGHT + 300
+            y = row_top + row_pitch
     except DrawError as error:
         raise PlanError(str(error)) from None
 
@@ -240,13 +238,13 @@ def layout(plan):
         box(top, "met2.pin", 100, center - half, 100 + 600, center + half)
         label(top, "met2.label", port, 100 + 300, center)
 
-    box(top, "boundary", 0, bottom, right, y - devices.TAP_GAP - devices.TAP_HEIGHT - 300 + 100)
+    box(top, "boundary", 0, -row_pitch, right, row_top + 100)
     lay.flatten(top.cell_index(), -1, True)
     return lay, top
 
 
-def write_gds(plan, path):
-    lay, top = layout(plan)
+def save_gds(lay, path):
+    """Write a layout through a temporary file, without timestamps."""
     options = kdb.SaveLayoutOptions()
     options.format = "GDS2"
     options.gds2_write_timestamps = False
@@ -262,3 +260,7 @@ def write_gds(plan, path):
             os.unlink(temporary)
         raise
     return path
+
+
+def write_gds(plan, path):
+    return save_gds(layout(plan)[0], path)
