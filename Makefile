@@ -29,22 +29,16 @@ install: $(VENV)/.installed
 
 tiles: $(foreach tile,$(TILES),build/$(tile).gds)
 
-build/tailmirror.gds: $(SOURCES) | install
-	$(PYTHON) -m adaptivetiles tile mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:4 \
-	    --pattern ABBBBA --dummies 1 -o build/tailmirror
+# mirror_* are drawing variants: shortest L and narrowest finger, two dummies,
+# three devices, 1:8
+tailmirror   := --dev nfet_01v8 --w 2 --l 1 --ratio 1:4 --pattern ABBBBA --dummies 1
+mirror_short := --w 0.84 --l 0.15 --ratio 1:1 --pattern ABBA
+mirror_wide  := --w 5 --l 0.5 --ratio 1:2 --pattern ABBA --dummies 2
+mirror_three := --w 1 --l 4 --pattern ABCCBA
+mirror_fine  := --w 0.84 --l 0.18 --ratio 1:8
 
-# drawing variants: shortest L and narrowest finger, two dummies, three devices, 1:8
-build/mirror_short.gds: $(SOURCES) | install
-	$(PYTHON) -m adaptivetiles tile mirror --w 0.84 --l 0.15 --ratio 1:1 --pattern ABBA -o build/mirror_short
-
-build/mirror_wide.gds: $(SOURCES) | install
-	$(PYTHON) -m adaptivetiles tile mirror --w 5 --l 0.5 --ratio 1:2 --pattern ABBA --dummies 2 -o build/mirror_wide
-
-build/mirror_three.gds: $(SOURCES) | install
-	$(PYTHON) -m adaptivetiles tile mirror --w 1 --l 4 --pattern ABCCBA -o build/mirror_three
-
-build/mirror_fine.gds: $(SOURCES) | install
-	$(PYTHON) -m adaptivetiles tile mirror --w 0.84 --l 0.18 --ratio 1:8 -o build/mirror_fine
+build/%.gds: $(SOURCES) | install
+	$(PYTHON) -m adaptivetiles tile mirror $($*) -o build/$*
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

@@ -11,7 +11,6 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
 USER_MIRROR = ["tile", "mirror", "--dev", "nfet_01v8", "--w", "2", "--l", "1", "--ratio", "1:4",
                "--pattern", "ABBBBA", "--dummies", "1", "-o", "build/tailmirror"]
 

@@ -7,7 +7,7 @@ import os
 import pytest
 
 from adaptivetiles import mirror
-from conftest import CASES, bench_deck, figures, run_ngspice
+from conftest import bench_deck, figures, run_ngspice
 
 
 @pytest.fixture(scope="module")
@@ -31,12 +31,24 @@ def test_reference_mirror_is_exact(reference, tmp_path):
     assert abs(found["ratio_err_pct"]) < 0.05
 
 
+def with_outputs(reference, count, folder):
+    """The reference tailmirror with `count` output fingers in place of eight."""
+    lines = open(reference).read().splitlines()
+    outputs = [line for line in lines if line.startswith("XB_")]
+    kept = [line for line in lines if not line.startswith("XB_")]
+    extra = [outputs[0].replace("XB_0", f"XB_{k}") for k in range(count)]
+    at = kept.index(".subckt tailmirror IN OUT VSS") + 1
+    path = os.path.join(folder, f"tailmirror_b{count}.spice")
+    with open(path, "w") as stream:
+        stream.write("\n".join(kept[:at] + extra + kept[at:]) + "\n")
+    return path
+
+
 # Identical fingers at equal drain voltages share the current exactly, so nine
 # output fingers against eight give +12.5% and seven give -12.5% by hand.
-@pytest.mark.parametrize("case, expected", [("tailmirror_b9.spice", 12.5),
-                                            ("tailmirror_b7.spice", -12.5)])
-def test_ratio_error_against_hand_figure(case, expected, tmp_path):
-    result, found = measure(os.path.join(CASES, case), tmp_path)
+@pytest.mark.parametrize("count, expected", [(9, 12.5), (7, -12.5)])
+def test_ratio_error_against_hand_figure(reference, count, expected, tmp_path):
+    result, found = measure(with_outputs(reference, count, str(tmp_path)), tmp_path)
     assert result.returncode == 0, result.stdout[-2000:]
     assert found["ratio_err_pct"] == pytest.approx(expected, abs=0.1)
 
