@@ -114,6 +114,13 @@ DEVICES = {
 # Rows of the first release are nfet only; pfet rows need the n-well drawing.
 DRAWN = ("nfet_01v8",)
 
+# Size bounds of the command line: the kit's model bins end at 100 um in W and
+# L, and a row longer than MAX_FINGERS is no tile but a block.
+W_MAX = 100.0      # um, per finger and per unit
+L_MAX = 100.0      # um
+MAX_FINGERS = 256  # per row, dummies included
+MAX_DUMMIES = 8    # per row end
+
 
 class PdkError(ValueError):
     pass
@@ -132,7 +139,8 @@ def to_nm(um):
 
 
 def on_grid(um):
-    return to_nm(um) % GRID == 0
+    nm = um * 1000
+    return abs(nm - round(nm)) < 1e-6 and to_nm(um) % GRID == 0
 
 
 def snap_up(nm):

@@ -123,7 +123,8 @@ def node_straps(flips, breaks):
 
 
 def _letters(pattern):
-    if not pattern or any(ch not in string.ascii_uppercase for ch in pattern):
+    if not isinstance(pattern, str) or not pattern or any(
+            ch not in string.ascii_uppercase for ch in pattern):
         raise PlanError(f"pattern '{pattern}' must be capital letters, one per slot")
     found = sorted(set(pattern))
     expected = list(string.ascii_uppercase[:len(found)])
@@ -143,8 +144,6 @@ def spread(pattern, w, ratio):
             raise PlanError(
                 f"ratio {':'.join(str(r) for r in ratio)} names {len(ratio)} devices "
                 f"but pattern '{pattern}' has {len(letters)}")
-        if any(not isinstance(r, int) or r < 1 for r in ratio):
-            raise PlanError("ratio terms must be positive integers")
         totals = {letter: w * r for letter, r in zip(letters, ratio)}
     per_slot = {}
     for letter in letters:
@@ -159,6 +158,40 @@ def spread(pattern, w, ratio):
         finger = math.gcd(finger, width)
     fingers = {letter: per_slot[letter] // finger for letter in letters}
     return finger / 1000, fingers, {letter: totals[letter] for letter in letters}
+
+
+def check_size(what, value, high):
+    """A size in um: a finite number, on the grid, above zero and at most `high`."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise PlanError(f"{what} must be a number of um")
+    if not math.isfinite(value):
+        raise PlanError(f"{what} {value} is not a finite number of um")
+    if value <= 0 or value > high:
+        raise PlanError(f"{what} {value:g} um is outside the range above 0 and up to {high:g} um")
+    if pdk.to_nm(value) < pdk.GRID or not pdk.on_grid(value):
+        raise PlanError(f"{what} {value:g} um is not a multiple of the {pdk.GRID} nm grid")
+
+
+def check_ratio(ratio):
+    if ratio is None:
+        return None
+    ratio = tuple(ratio)
+    if len(ratio) < 2:
+        raise PlanError("a ratio must name at least two devices")
+    for term in ratio:
+        if isinstance(term, bool) or not isinstance(term, int) or not 1 <= term <= pdk.MAX_FINGERS:
+            raise PlanError(f"ratio terms must be whole numbers from 1 to {pdk.MAX_FINGERS}")
+    return ratio
+
+
+def check_dummies(dummies):
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or not 0 <= dummies <= pdk.MAX_DUMMIES:
+        raise PlanError(f"dummies must be a whole number of fingers from 0 to {pdk.MAX_DUMMIES}")
+
+
+def check_row_length(fingers):
+    if fingers > pdk.MAX_FINGERS:
+        raise PlanError(f"a row of {fingers} fingers is longer than the {pdk.MAX_FINGERS} a tile holds")
 
 
 def _check_size(kind, w, l):
@@ -198,17 +231,16 @@ def default_pattern(ratio):
 def mirror(dev="nfet_01v8", w=2.0, l=1.0, ratio=None, pattern=None, dummies=1, name="mirror"):
     """Current mirror: A is diode connected, every other letter is an output."""
     kind = pdk.device(dev)
-    if isinstance(ratio, list):
-        ratio = tuple(ratio)
-    pattern = pattern or default_pattern(ratio)
-    if not isinstance(dummies, int) or dummies < 0:
-        raise PlanError("dummies must be a whole number of fingers, 0 or more")
-    if w <= 0 or l <= 0:
-        raise PlanError("W and L must be positive")
-    if not pdk.on_grid(w) or not pdk.on_grid(l):
-        raise PlanError(f"W and L must be on the {pdk.GRID} nm grid")
+    check_size("W", w, pdk.W_MAX)
+    check_size("L", l, pdk.L_MAX)
+    ratio = check_ratio(ratio)
+    check_dummies(dummies)
+    if pattern is None:
+        pattern = default_pattern(ratio)
     finger, per_slot, totals = spread(pattern, w, ratio)
     _check_size(kind, finger, l)
+    check_row_length(sum(per_slot[letter] * pattern.count(letter) for letter in per_slot)
+                     + 2 * dummies)
 
     if kind.polarity != "n":
         raise PlanError(f"mirror rows of {dev} are not drawn yet")

@@ -7,6 +7,7 @@ import re
 
 import pytest
 
+from adaptivetiles.cli import main
 from conftest import USER_MIRROR, all_files, run_cli
 
 
@@ -142,3 +143,89 @@ def test_unknown_command(workdir):
     result = run_cli(["tile", "spiral"], workdir)
     assert result.returncode == 2
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+# ------------------------------------------------------------------------------
+# Inputs that once ended in a traceback
+# ------------------------------------------------------------------------------
+
+MIRROR_BASE = ["tile", "mirror", "-o", "build/x"]
+
+TRACEBACKS = {
+    "zero ratio term": ["--w", "2", "--l", "1", "--ratio", "0:4"],
+    "width nan": ["--w", "nan", "--l", "1"],
+    "width inf": ["--w", "inf", "--l", "1"],
+    "length 1e9": ["--w", "2", "--l", "1e9"],
+}
+
+
+def assert_rejected(result, workdir):
+    assert result.returncode == 2, result.stderr
+    assert "Traceback" not in result.stderr
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("adaptivetiles: error:"), result.stderr
+    assert all_files(workdir) == set()
+
+
+@pytest.mark.parametrize("case", sorted(TRACEBACKS))
+def test_former_traceback_is_one_line(workdir, case):
+    assert_rejected(run_cli(MIRROR_BASE + TRACEBACKS[case], workdir), workdir)
+
+
+# A fixed list, so that the test is the same on every run.
+MALFORMED = [
+    ["--w", "two"],
+    ["--w", ""],
+    ["--w", "-2"],
+    ["--w", "0"],
+    ["--w", "-0"],
+    ["--w", "1e-300"],
+    ["--w", "1e9"],
+    ["--w", "100.005"],
+    ["--w", "NaN"],
+    ["--w", "-inf"],
+    ["--w", "2.001"],
+    ["--l", "x"],
+    ["--l", "-1"],
+    ["--l", "0"],
+    ["--l", "nan"],
+    ["--l", "inf"],
+    ["--l", "100.5"],
+    ["--l", "0.1"],
+    ["--pattern", ""],
+    ["--pattern", "abba"],
+    ["--pattern", "AbBA"],
+    ["--pattern", "A B"],
+    ["--pattern", "ACCA"],
+    ["--pattern", "AB/BA"],
+    ["--ratio", "0:4"],
+    ["--ratio", "4:0"],
+    ["--ratio", "0:0"],
+    ["--ratio", "-1:4"],
+    ["--ratio", "1:4:2"],
+    ["--ratio", "1:2:3:4:5"],
+    ["--ratio", "1"],
+    ["--ratio", ":"],
+    ["--ratio", "1::4"],
+    ["--ratio", "1.5:4"],
+    ["--ratio", "1:100000"],
+    ["--dummies", "-1"],
+    ["--dummies", "x"],
+    ["--dummies", "1000000"],
+    ["--dev", "nokit"],
+    ["--dev", ""],
+    ["--w", "0.5", "--ratio", "1:4", "--pattern", "ABBBBA"],
+]
+
+
+# Run in process for speed: an exception that main() does not turn into one
+# line escapes here and fails the test as a traceback would.
+def test_malformed_arguments_never_trace(workdir, monkeypatch, capsys):
+    assert len(MALFORMED) >= 30
+    monkeypatch.chdir(workdir)
+    for extra in MALFORMED:
+        status = main(MIRROR_BASE + extra)
+        error = capsys.readouterr().err
+        assert status == 2, (extra, error)
+        assert len(error.strip().splitlines()) == 1, (extra, error)
+        assert all_files(workdir) == set(), extra

@@ -54,10 +54,23 @@ The command line and the Python calls are two faces of the same functions.
 
 `tile mirror` writes `PREFIX.plan`, `PREFIX.gds` and `PREFIX.spice`.
 `netlist` prints the reference subcircuit of a plan, and `gds PLAN -o FILE`
-draws a plan again. Bad input (an unknown device such as `nokit`, a size below
-the kit's minimum, a ratio that does not fit the pattern, a missing or
-unreadable plan) gets one line on standard error and exit status 2, and no
-file is written or changed.
+draws a plan again.
+
+Bad input gets one line on standard error and exit status 2, and no file is
+written or changed. Every size is checked before anything is drawn. The
+accepted inputs are listed in the following table, and anything else is
+refused.
+
+| Input | Accepted |
+|---|---|
+| `--dev` | a device of the kit table (`nokit` is refused) |
+| `--w`, `--l` | a finite number of um on the 5 nm grid, above 0 and at most 100 um (the last bin of the kit's models), and L at least the device's minimum |
+| finger width after spreading | at least the device's minimum (0.42 um) |
+| `--ratio` | two or more whole numbers from 1 to 256, one for each letter of the pattern |
+| `--pattern` | capital letters from A without gaps, one per slot |
+| `--dummies` | a whole number from 0 to 8 |
+| fingers in a row | at most 256, dummies included |
+| plan file | present, readable, TOML of plan format 1, consistent |
 
 A letter of the pattern is one slot of the row. Without `--ratio` every slot
 holds one unit of `--w` by `--l`. With `--ratio` each device has that many
