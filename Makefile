@@ -4,10 +4,11 @@
 
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-TILES   := tailmirror mirror_short mirror_wide mirror_three mirror_fine
+TILES   := tailmirror mirror_short mirror_wide mirror_three mirror_fine mirror_pfet \
+           eapair eapair_lvt inverter_pair array_stack array_lvt
 SOURCES := $(wildcard adaptivetiles/*.py) pyproject.toml
 
-.PHONY: all install tiles signoff test clean
+.PHONY: all install tiles figures signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -27,18 +28,48 @@ install: $(VENV)/.installed
 # Tiles
 # ------------------------------------------------------------------------------
 
-tiles: $(foreach tile,$(TILES),build/$(tile).gds)
+RINGS   := ring_tailmirror ring_eapair ring_array
 
-# mirror_* are drawing variants: shortest L and narrowest finger, two dummies,
-# three devices, 1:8
-tailmirror   := --dev nfet_01v8 --w 2 --l 1 --ratio 1:4 --pattern ABBBBA --dummies 1
-mirror_short := --w 0.84 --l 0.15 --ratio 1:1 --pattern ABBA
-mirror_wide  := --w 5 --l 0.5 --ratio 1:2 --pattern ABBA --dummies 2
-mirror_three := --w 1 --l 4 --pattern ABCCBA
-mirror_fine  := --w 0.84 --l 0.18 --ratio 1:8
+tiles: $(foreach tile,$(TILES) $(RINGS),build/$(tile).gds)
+
+# tailmirror and eapair are the user's commands; mirror_*, array_* and
+# inverter_pair are drawing variants at the corners of the primitives' range
+tailmirror    := mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:4 --pattern ABBBBA --dummies 1
+mirror_short  := mirror --w 0.84 --l 0.15 --ratio 1:1 --pattern ABBA
+mirror_wide   := mirror --w 5 --l 0.5 --ratio 1:2 --pattern ABBA --dummies 2
+mirror_three  := mirror --w 1 --l 4 --pattern ABCCBA
+mirror_fine   := mirror --w 0.84 --l 0.18 --ratio 1:8
+mirror_pfet   := mirror --dev pfet_01v8 --w 2 --l 1 --ratio 1:2
+eapair        := pair --dev pfet_01v8 --w 4 --l 0.5 --centroid ABBA/BAAB
+eapair_lvt    := pair --dev pfet_01v8_lvt --w 4 --l 0.5 --centroid ABBA/BAAB
+inverter_pair := array --pattern AB/CD \
+                 --device A nfet_01v8 1 0.15 Y1 A1 VSS VSS \
+                 --device B nfet_01v8 1 0.15 Y2 A2 VSS VSS \
+                 --device C pfet_01v8 2 0.15 Y1 A1 VDD VDD \
+                 --device D pfet_01v8 2 0.15 Y2 A2 VDD VDD
+array_stack   := array --pattern A/B --dummy-rows 1 \
+                 --device A pfet_01v8 1 0.15 Y A VDD VDD \
+                 --device B pfet_01v8 1 0.15 Z B VDD VDD
+array_lvt     := array --pattern ABBA --dummies 2 \
+                 --device A nfet_01v8_lvt 0.42 0.15 Y GA VSS VSS \
+                 --device B nfet_01v8_lvt 0.42 0.15 Y GB VSS VSS
 
 build/%.gds: $(SOURCES) | install
-	$(PYTHON) -m adaptivetiles tile mirror $($*) -o build/$*
+	$(PYTHON) -m adaptivetiles tile $($*) -o build/$*
+
+# rings around tiles of the list above: KIND and the tile inside
+ring_tailmirror := psub tailmirror
+ring_eapair     := nwell eapair
+ring_array      := psub+dnw array_lvt
+
+.SECONDEXPANSION:
+$(foreach ring,$(RINGS),build/$(ring).gds): build/ring_%.gds: build/$$(word 2,$$(ring_$$*)).gds
+	$(PYTHON) -m adaptivetiles ring --kind $(word 1,$(ring_$*)) \
+	    --around build/$(word 2,$(ring_$*)) -o build/ring_$*
+
+# pictures of the docs, committed; remade by hand after a drawing change
+figures: build/eapair.gds
+	$(PYTHON) doc/figures/layout_png.py build/eapair.gds doc/figures/eapair.png
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

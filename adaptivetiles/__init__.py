@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from .plan import PlanError, read as read_plan
-from .primitives import Tile, mirror
+from . import pdk
+from .primitives import Tile, Unit, array, mirror, pair, ring
 
-__all__ = ["PlanError", "Tile", "mirror", "read_plan"]
+__all__ = ["PlanError", "Tile", "Unit", "array", "mirror", "pair", "pdk", "read_plan", "ring"]

@@ -8,7 +8,7 @@ import sys
 
 from . import pdk, plan as planfile
 from .plan import PlanError
-from .primitives import Tile, mirror
+from .primitives import Tile, Unit, array, mirror, pair, ring, ring_kinds
 
 
 class Usage(Exception):
@@ -45,6 +45,31 @@ def _parser():
     mir.add_argument("--dummies", type=int, default=1)
     mir.add_argument("-o", "--output", required=True, help="output prefix, e.g. build/tailmirror")
 
+    par = kinds.add_parser("pair", help="common-centroid pair")
+    par.add_argument("--dev", default="pfet_01v8")
+    par.add_argument("--w", type=float, default=4.0, help="unit width, um")
+    par.add_argument("--l", type=float, default=0.5, help="unit length, um")
+    par.add_argument("--centroid", default="ABBA/BAAB", help="slots of A and B, rows split by '/'")
+    par.add_argument("--ratio", type=_ratio)
+    par.add_argument("--dummies", type=int, default=1)
+    par.add_argument("--body", help="body net (default VDD for pfet, VSS for nfet; S ties it to the source)")
+    par.add_argument("-o", "--output", required=True)
+
+    arr = kinds.add_parser("array", help="general unit array")
+    arr.add_argument("--device", action="append", nargs=8, required=True,
+                     metavar=("LETTER", "KIND", "W", "L", "D", "G", "S", "B"),
+                     help="one letter: kit device, finger W and L in um, drain, gate, source, body")
+    arr.add_argument("--pattern", required=True, help="slots, rows split by '/'")
+    arr.add_argument("--dummies", type=int, default=1)
+    arr.add_argument("--dummy-rows", type=int, default=0)
+    arr.add_argument("--ports", nargs="+", help="port order (default: every net)")
+    arr.add_argument("-o", "--output", required=True)
+
+    wrap = commands.add_parser("ring", help="wrap a tile in rings")
+    wrap.add_argument("--kind", required=True, help="psub, nwell, dnw, or several joined by '+'")
+    wrap.add_argument("--around", required=True, help="the tile, as PREFIX or PREFIX.plan")
+    wrap.add_argument("-o", "--output", help="output prefix (default: beside the input)")
+
     net = commands.add_parser("netlist", help="print the reference SPICE of a plan")
     net.add_argument("plan")
 
@@ -61,13 +86,49 @@ def _name(prefix):
     return name
 
 
+def _size(text, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise Usage(f"{what} '{text}' is not a number of um") from None
+
+
+def _units(entries):
+    units = {}
+    for letter, kind, w, l, d, g, s, b in entries:
+        if letter in units:
+            raise Usage(f"device {letter} is given twice")
+        units[letter] = Unit(kind=kind, w=_size(w, f"W of {letter}"), l=_size(l, f"L of {letter}"),
+                             d=d, g=g, s=s, b=b)
+    return units
+
+
+def _tile(args):
+    name = _name(args.output)
+    if args.kind == "mirror":
+        return mirror(dev=args.dev, w=args.w, l=args.l, ratio=args.ratio, pattern=args.pattern,
+                      dummies=args.dummies, name=name)
+    if args.kind == "pair":
+        return pair(dev=args.dev, w=args.w, l=args.l, centroid=args.centroid, ratio=args.ratio,
+                    dummies=args.dummies, body=args.body, name=name)
+    return array(_units(args.device), args.pattern, dummies=args.dummies,
+                 dummy_rows=args.dummy_rows, ports=args.ports, name=name)
+
+
 def run(argv):
     args = _parser().parse_args(argv)
-    if args.command == "tile" and args.kind == "mirror":
-        tile = mirror(dev=args.dev, w=args.w, l=args.l, ratio=args.ratio, pattern=args.pattern,
-                      dummies=args.dummies, name=_name(args.output))
+    if args.command == "tile":
+        tile = _tile(args)
         tile.write(args.output)
         print(f"{args.output}.plan {args.output}.gds {args.output}.spice")
+    elif args.command == "ring":
+        kinds = ring_kinds(args.kind)
+        prefix = args.around[:-5] if args.around.endswith(".plan") else args.around
+        output = args.output or f"{prefix}_{'_'.join(kinds)}"
+        inner = Tile(planfile.read(prefix + ".plan"))
+        tile = ring(inner, args.kind, name=_name(output))
+        tile.write(output)
+        print(f"{output}.plan {output}.gds {output}.spice")
     elif args.command == "netlist":
         sys.stdout.write(Tile(planfile.read(args.plan)).spice())
     elif args.command == "gds":

@@ -14,6 +14,7 @@ DBU = 0.001       # database unit, um
 # ------------------------------------------------------------------------------
 
 LAYERS = {
+    "dnwell":     (64, 18),
     "nwell":      (64, 20),
     "diff":       (65, 20),
     "tap":        (65, 44),
@@ -34,6 +35,10 @@ LAYERS = {
     "met2":       (69, 20),
     "met2.label": (69, 5),
     "met2.pin":   (69, 16),
+    "via2":       (69, 44),
+    "met3":       (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin":   (70, 16),
     "boundary":   (235, 4),
 }
 
@@ -80,7 +85,28 @@ RULES = {
     "met2_space":          140,   # m2.2
     "met2_via_enc":         55,   # m2.4
     "met2_via_enc_end":     85,   # m2.5, two opposite sides
+    "via2":                200,   # via2.1a
+    "via2_space":          200,   # via2.2
+    "met2_via2_enc":        40,   # via2.4
+    "met2_via2_enc_end":    85,   # via2.4a, two adjacent sides
+    "met3_width":          300,   # m3.1
+    "met3_space":          300,   # m3.2
+    "met3_via2_enc":        65,   # m3.4
+    "met3_via2_enc_end":    85,   # via2.5, two adjacent sides
+    "met3_area":        240000,   # m3.6, nm2
     "implant_diff_enc":    125,   # nsd.5a, psd.5a
+    "nwell_width":         840,   # nwell.1
+    "nwell_space":        1270,   # nwell.2a
+    "nwell_pdiff_enc":     180,   # difftap.8
+    "nwell_ndiff_space":   340,   # difftap.9
+    "nwell_ntap_enc":      180,   # difftap.10
+    "nwell_ptap_space":    130,   # difftap.11
+    "dnwell_width":       3000,   # dnwell.2
+    "dnwell_nwell_inside": 1030,  # nwell.5a and nwell.6, n-well ring inside the dnwell edge
+    "dnwell_nwell_outside": 400,  # nwell.5a, n-well ring outside the dnwell edge
+    "lvtn_width":          380,   # lvtn.1a
+    "lvtn_gate_enc":       180,   # lvtn.4b
+    "lvtn_fet_space":      360,   # lvtn.3a, to a gate without lvtn
     "implant_width":       380,   # nsd.1 and nsd.2, psd.1 and psd.2
     "latchup_distance":  15000,   # LU.2, p-tap to any nfet diffusion
 }
@@ -111,9 +137,6 @@ DEVICES = {
     "pfet_01v8_lvt": DeviceKind("pfet_01v8_lvt", "p", "psdm", "lvtn", 0.35, 0.42),
 }
 
-# Rows of the first release are nfet only; pfet rows need the n-well drawing.
-DRAWN = ("nfet_01v8",)
-
 # Size bounds of the command line: the kit's model bins end at 100 um in W and
 # L, and a row longer than MAX_FINGERS is no tile but a block.
 W_MAX = 100.0      # um, per finger and per unit
@@ -127,10 +150,8 @@ class PdkError(ValueError):
 
 
 def device(name):
-    if name not in DEVICES:
+    if not isinstance(name, str) or name not in DEVICES:
         raise PdkError(f"unknown device '{name}' (known: {', '.join(sorted(DEVICES))})")
-    if name not in DRAWN:
-        raise PdkError(f"device '{name}' has no row drawing yet (drawn: {', '.join(DRAWN)})")
     return DEVICES[name]
 
 

@@ -52,6 +52,16 @@ class Row:
 
 
 @dataclass
+class Ring:
+    kind: str           # "psub", "nwell" or "dnw"
+    net: str            # net of the ring's taps
+    well: str = ""      # dnw only: net of the isolated p-well inside
+
+
+RING_KINDS = ("psub", "nwell", "dnw")
+
+
+@dataclass
 class Plan:
     name: str
     generator: str
@@ -60,6 +70,8 @@ class Plan:
     devices: list
     rows: list
     labels: dict = field(default_factory=dict)   # port -> track net it labels
+    risers: list = field(default_factory=list)   # nets whose row tracks are joined on met3
+    rings: list = field(default_factory=list)    # Ring, from the inside out
 
     def device(self, name):
         for dev in self.devices:
@@ -73,6 +85,10 @@ class Plan:
             for terminal in TERMINALS:
                 net = dev.net(terminal)
                 if net not in found:
+                    found.append(net)
+        for ring in self.rings:
+            for net in (ring.net, ring.well):
+                if net and net not in found:
                     found.append(net)
         return found
 
@@ -116,8 +132,10 @@ def dumps(plan):
             "fingers": dev.fingers, "d": dev.d, "g": dev.g, "s": dev.s,
             "b": dev.b, "dummy": dev.dummy,
         })
-    _table(lines, "[drawing]", {})
+    _table(lines, "[drawing]", {"risers": plan.risers})
     _table(lines, "[drawing.labels]", plan.labels)
+    for ring in plan.rings:
+        _table(lines, "[[drawing.ring]]", {"kind": ring.kind, "net": ring.net, "well": ring.well})
     for row in plan.rows:
         _table(lines, "[[drawing.row]]", {
             "fingers": row.fingers, "flips": row.flips, "breaks": row.breaks,
@@ -224,6 +242,15 @@ def loads(text, where="plan"):
     if not rows:
         raise PlanError(f"{where}: the drawing has no row")
 
+    risers = _strings(drawing, "risers", f"{where}: drawing") if "risers" in drawing else []
+    rings = []
+    for index, entry in enumerate(drawing.get("ring", [])):
+        at = f"{where}: drawing.ring {index + 1}"
+        if not isinstance(entry, dict):
+            raise PlanError(f"{at}: not a table")
+        rings.append(Ring(kind=_require(entry, "kind", str, at), net=_require(entry, "net", str, at),
+                          well=_require(entry, "well", str, at)))
+
     labels = drawing.get("labels", {})
     if not isinstance(labels, dict) or not all(isinstance(v, str) for v in labels.values()):
         raise PlanError(f"{where}: drawing.labels must map ports to nets")
@@ -236,6 +263,8 @@ def loads(text, where="plan"):
         devices=devices,
         rows=rows,
         labels=labels,
+        risers=risers,
+        rings=rings,
     )
     check(plan, where)
     return plan
@@ -269,6 +298,17 @@ def check(plan, where="plan"):
     for port, net in plan.labels.items():
         if port not in plan.ports or net != port:
             raise PlanError(f"{where}: label '{port}' does not name a port")
+    for ring in plan.rings:
+        if ring.kind not in RING_KINDS:
+            raise PlanError(f"{where}: ring kind '{ring.kind}' is not one of {', '.join(RING_KINDS)}")
+        if not ring.net or (ring.kind == "dnw") != bool(ring.well):
+            raise PlanError(f"{where}: a {ring.kind} ring needs its net"
+                            + (" and its p-well net" if ring.kind == "dnw" else " and no well net"))
+    if len(set(plan.risers)) != len(plan.risers):
+        raise PlanError(f"{where}: a riser net repeats")
+    for net in plan.risers:
+        if net not in nets:
+            raise PlanError(f"{where}: riser '{net}' is on no device")
     drawn = {name: 0 for name in names}
     for number, row in enumerate(plan.rows):
         at = f"{where}: drawing.row {number + 1}"

@@ -1,18 +1,25 @@
 # ==============================================================================
-# tiler.py : plan to layout, placement, tracks and labels
+# tiler.py : plan to layout, rows, wells, tracks and labels
 # ==============================================================================
 
 import os
 import tempfile
+from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from . import devices, pdk
+from . import devices, pdk, rings
 from .devices import DrawError, box, label, strip, via
 from .plan import PlanError
 
 R = pdk.RULES
 END_STRAP_CENTER = devices.END_STRAP_GAP + devices.STRIP // 2
+ROW_GAP = 300                          # channel top to the next row's tap implant
+NWELL_TAP_INSET = 300                  # tile edge to an n-tap strip
+NWELL_EDGE = NWELL_TAP_INSET - R["nwell_ntap_enc"]
+RISER_WIDTH = 400                      # met3 column over a via2
+RISER_PITCH = 800
+PIN_LENGTH = 600
 
 
 def finger_nets(dev, flip):
@@ -45,23 +52,27 @@ def row_nodes(plan, row):
     return result
 
 
-def _row_devices(plan, row):
+def row_kind(plan, row, number=None):
+    """Device kind, finger width and length (nm) and body net of one row."""
     found = [plan.device(name) for name in row.fingers]
-    kinds = {dev.kind for dev in found}
+    where = f"row {number}" if number is not None else "a row"
+    kinds = sorted({dev.kind for dev in found})
+    polarities = {pdk.device(kind).polarity for kind in kinds}
+    if len(polarities) > 1:
+        raise PlanError(f"{where} mixes nfet and pfet devices, which cannot share one diffusion row")
+    if len(kinds) != 1:
+        raise PlanError(f"{where} holds more than one device kind: {', '.join(kinds)}")
     widths = {dev.w for dev in found}
     lengths = {dev.l for dev in found}
-    bodies = {dev.b for dev in found}
-    if len(kinds) != 1:
-        raise PlanError(f"a row holds more than one device kind: {sorted(kinds)}")
+    bodies = sorted({dev.b for dev in found})
     if len(widths) != 1 or len(lengths) != 1:
-        raise PlanError("every finger of a row must have one width and one length")
+        raise PlanError(f"every finger of {where} must have one width and one length")
     if len(bodies) != 1:
-        raise PlanError(f"a row holds more than one body net: {sorted(bodies)}")
-    kind = pdk.device(kinds.pop())
-    return found, kind, pdk.to_nm(widths.pop()), pdk.to_nm(lengths.pop()), bodies.pop()
+        raise PlanError(f"{where} holds more than one body net: {', '.join(bodies)}")
+    return pdk.device(kinds[0]), pdk.to_nm(widths.pop()), pdk.to_nm(lengths.pop()), bodies[0]
 
 
-def _strap_targets(plan, row, nodes):
+def _strap_targets(row, nodes):
     """Map each strap to ('node', island, node) or ('gate', finger) or ('tap', side)."""
     node_of = {}
     for number, ((start, stop), nets) in enumerate(nodes):
@@ -89,82 +100,119 @@ def _strap_targets(plan, row, nodes):
 
 
 # ------------------------------------------------------------------------------
+# Row geometry, before drawing
+# ------------------------------------------------------------------------------
+
+
+@dataclass
+class RowShape:
+    number: int
+    kind: object
+    body: str
+    geometry: object
+    nodes: list
+    island_x: list = field(default_factory=list)    # (left, right) of each island
+    node_x: list = field(default_factory=list)      # contact centres, per island
+    gate_x: list = field(default_factory=list)      # left edge of every gate
+    left: int = devices.SIDE_MARGIN
+    right: int = 0
+
+    @property
+    def well(self):
+        return self.kind.polarity == "p"
+
+
+def shape_row(plan, row, number):
+    kind, width, length, body = row_kind(plan, row, number)
+    try:
+        geometry = devices.RowGeometry.make(width, length)
+    except DrawError as error:
+        raise PlanError(f"row {number}: {error}") from None
+    shape = RowShape(number, kind, body, geometry, row_nodes(plan, row))
+    x = devices.SIDE_MARGIN
+    for (start, stop), _nets in shape.nodes:
+        count = stop - start
+        extent = devices.island_length(geometry, count)
+        shape.island_x.append((x, x + extent))
+        contact = x + R["diff_licon_enc_end"] + R["licon"] // 2
+        xs = [contact]
+        gate_left = x + geometry.end
+        for k in range(count):
+            shape.gate_x.append(gate_left)
+            gate_left += length + geometry.sd
+            xs.append(contact + (k + 1) * (length + geometry.sd))
+        shape.node_x.append(xs)
+        x += extent + R["diff_space"]
+    shape.right = x - R["diff_space"]
+    return shape
+
+
+# ------------------------------------------------------------------------------
 # One row
 # ------------------------------------------------------------------------------
 
 
-def draw_row(plan, row, cell, y0):
-    """Draw one MOS row with its tap strip below and channel above; returns its top."""
-    found, kind, width, length, body = _row_devices(plan, row)
-    geometry = devices.RowGeometry.make(width, length)
-    nodes = row_nodes(plan, row)
-    targets = _strap_targets(plan, row, nodes)
+def draw_row(plan, row, shape, cell, y0, tile_right, fingers):
+    """Draw one MOS row with its tap strip below and channel above.
 
-    # track positions
+    Returns the row top and the track centre of each net, in tile coordinates.
+    """
+    geometry = shape.geometry
+    width, length = geometry.width, geometry.length
+    targets = _strap_targets(row, shape.nodes)
+
     track_center = {}
     channel = y0 + width + devices.CHANNEL_RISE
     for k, net in enumerate(row.tracks):
         if net in track_center:
-            raise PlanError(f"net '{net}' has two tracks in one row")
+            raise PlanError(f"row {shape.number}: net '{net}' has two tracks")
         track_center[net] = channel + k * devices.TRACK_PITCH + devices.TRACK_PITCH // 2
     top = channel + len(row.tracks) * devices.TRACK_PITCH + 100
 
     def track_of(net):
         if net not in track_center:
-            raise PlanError(f"net '{net}' is strapped but has no track in its row")
-        return track_center[net]
+            raise PlanError(f"row {shape.number}: net '{net}' is strapped but has no track")
+        return track_center[net] - y0
 
-    # islands and gates
-    sub = cell.layout().create_cell(f"{cell.name}_row{y0}")
-    x = devices.SIDE_MARGIN
-    node_x = []
-    gate_x = []
-    for (start, stop), _nets in nodes:
-        count = stop - start
-        length_nm = devices.island_length(geometry, count)
-        box(sub, "diff", x, 0, x + length_nm, width)
-        xs = []
-        gate_left = x + geometry.end
-        contact = x + R["diff_licon_enc_end"] + R["licon"] // 2
-        xs.append(contact)
-        for k in range(count):
-            gate_x.append(gate_left)
-            gate_left += length + geometry.sd
-            xs.append(contact + (k + 1) * (length + geometry.sd))
-        node_x.append(xs)
-        x += length_nm + R["diff_space"]
-    row_right = x - R["diff_space"]
-    row_left = devices.SIDE_MARGIN
-    tile_right = row_right + devices.SIDE_MARGIN
+    sub = cell.layout().create_cell(f"{cell.name}_row{shape.number}")
 
-    # implants
+    # diffusion, implants and wells
+    for left, right in shape.island_x:
+        box(sub, "diff", left, 0, right, width)
     enc = R["implant_diff_enc"]
-    box(sub, kind.implant, row_left - enc, -enc, row_right + enc, width + enc)
-    if kind.threshold:
-        box(sub, kind.threshold, row_left - enc, -enc, row_right + enc, width + enc)
-    devices.npc_band(sub, gate_x[0] - 200, gate_x[-1] + length + 200, geometry)
+    box(sub, shape.kind.implant, shape.left - enc, -enc, shape.right + enc, width + enc)
+    if shape.kind.threshold:
+        enc = R["lvtn_gate_enc"]
+        box(sub, shape.kind.threshold, shape.left - enc, -enc, shape.right + enc, width + enc)
+    devices.npc_band(sub, shape.gate_x[0] - 200, shape.gate_x[-1] + length + 200, geometry)
 
     # gates
-    contacts = [devices.gate(sub, gx, geometry) for gx in gate_x]
+    contacts = [devices.gate(sub, gx, geometry) for gx in shape.gate_x]
+    for index, gx in enumerate(shape.gate_x):
+        fingers.append((row.fingers[index], gx + length // 2, y0 + width // 2))
 
-    # tap strip
+    # tap strip, in its own n-well for a pfet row
     tap_top = -devices.TAP_GAP
-    tap_met = devices.tap_strip(sub, 100, tile_right - 100, tap_top,
-                                "p" if kind.polarity == "n" else "n")
+    if shape.well:
+        tap_met = devices.tap_strip(sub, NWELL_TAP_INSET, tile_right - NWELL_TAP_INSET, tap_top, "n")
+        box(sub, "nwell", NWELL_EDGE, tap_top - devices.TAP_HEIGHT - R["nwell_ntap_enc"],
+            tile_right - NWELL_EDGE, width + R["nwell_pdiff_enc"])
+    else:
+        tap_met = devices.tap_strip(sub, 100, tile_right - 100, tap_top, "p")
 
     # node contacts and their straps
     strapped_nodes = {(t[1], t[2]) for t in targets if t[0] == "node"}
     strapped_gates = {t[1] for t in targets if t[0] == "gate"}
-    for number, ((start, stop), nets) in enumerate(nodes):
+    for number, (_island, nets) in enumerate(shape.nodes):
         for position, net in enumerate(nets):
-            cx = node_x[number][position]
+            cx = shape.node_x[number][position]
             low, high = devices.sd_contacts(sub, cx, width)
             bottom, upper = low - R["met1_mcon_enc_end"], high + R["met1_mcon_enc_end"]
             if (number, position) in strapped_nodes:
-                if net == body:
+                if net == shape.body:
                     bottom = tap_met[3] - 100
                 else:
-                    center = track_of(net) - y0
+                    center = track_of(net)
                     via(sub, cx, center)
                     upper = center + R["via"] // 2 + R["met1_via_enc_end"]
             strip(sub, cx, bottom, upper)
@@ -174,8 +222,7 @@ def draw_row(plan, row, cell, y0):
         bottom = contact[1] - R["met1_mcon_enc_end"]
         upper = contact[3] + R["met1_mcon_enc_end"]
         if index in strapped_gates:
-            dev = found[index]
-            center = track_of(dev.g) - y0
+            center = track_of(plan.device(row.fingers[index]).g)
             via(sub, cx, center)
             upper = center + R["via"] // 2 + R["met1_via_enc_end"]
         strip(sub, cx, bottom, upper)
@@ -185,20 +232,53 @@ def draw_row(plan, row, cell, y0):
         if target[0] != "tap":
             continue
         if target[1] == "left":
-            cx = row_left - END_STRAP_CENTER
+            cx = shape.left - END_STRAP_CENTER
         else:
-            cx = row_right + END_STRAP_CENTER
-        center = track_of(body) - y0
+            cx = shape.right + END_STRAP_CENTER
+        center = track_of(shape.body)
         via(sub, cx, center)
         strip(sub, cx, tap_met[1], center + R["via"] // 2 + R["met1_via_enc_end"])
 
     # met2 tracks
-    for net, center in track_center.items():
-        c = center - y0
-        box(sub, "met2", 100, c - devices.TRACK_WIDTH // 2, tile_right - 100, c + devices.TRACK_WIDTH // 2)
+    half = devices.TRACK_WIDTH // 2
+    for net in track_center:
+        c = track_of(net)
+        box(sub, "met2", 100, c - half, tile_right - 100, c + half)
 
     cell.insert(kdb.CellInstArray(sub.cell_index(), kdb.Trans(0, y0)))
-    return top, tile_right, track_center
+    return top, track_center
+
+
+def _row_bottom(shape):
+    """Lowest drawn edge of a row below its diffusion, relative to the row origin."""
+    tap_bottom = -devices.TAP_GAP - devices.TAP_HEIGHT
+    if shape.well:
+        return tap_bottom - R["nwell_ntap_enc"]
+    return tap_bottom - R["implant_diff_enc"]
+
+
+# ------------------------------------------------------------------------------
+# Risers joining the tracks of one net across rows
+# ------------------------------------------------------------------------------
+
+
+def draw_risers(plan, top, rows_tracks, tile_right):
+    half = RISER_WIDTH // 2
+    via_half = R["via2"] // 2
+    for k, net in enumerate(plan.risers):
+        centers = [tracks[net] for tracks in rows_tracks if net in tracks]
+        if len(centers) < 2:
+            raise PlanError(f"riser '{net}' joins fewer than two row tracks")
+        x = tile_right - 100 - RISER_PITCH // 2 - k * RISER_PITCH
+        for y in centers:
+            box(top, "via2", x - via_half, y - via_half, x + via_half, y + via_half)
+        reach = via_half + R["met3_via2_enc_end"]
+        box(top, "met3", x - half, min(centers) - reach, x + half, max(centers) + reach)
+
+
+def riser_room(count):
+    """Tile width that leaves the pins clear of `count` riser columns."""
+    return 100 + PIN_LENGTH + 200 + count * RISER_PITCH + 100
 
 
 # ------------------------------------------------------------------------------
@@ -206,41 +286,78 @@ def draw_row(plan, row, cell, y0):
 # ------------------------------------------------------------------------------
 
 
-def layout(plan):
-    """Build the layout of a plan; returns (Layout, top Cell)."""
+@dataclass
+class Drawing:
+    layout: object
+    top: object
+    fingers: list      # (device, x, y) of every gate centre, nm
+
+
+def draw(plan):
+    """Build the layout of a plan."""
     lay = kdb.Layout()
     lay.dbu = pdk.DBU
     top = lay.create_cell(plan.name)
-    row_pitch = devices.TAP_GAP + devices.TAP_HEIGHT + 300
-    y = 0
-    row_top = 0
-    right = 0
-    tracks = {}
     try:
-        for row in plan.rows:
-            row_top, row_right, centers = draw_row(plan, row, top, y)
-            right = max(right, row_right)
-            for net, center in centers.items():
-                tracks.setdefault(net, center)
-            y = row_top + row_pitch
+        return _draw(plan, lay, top)
     except DrawError as error:
         raise PlanError(str(error)) from None
+
+
+def _draw(plan, lay, top):
+    shapes = [shape_row(plan, row, number + 1) for number, row in enumerate(plan.rows)]
+    substrate = sorted({shape.body for shape in shapes if not shape.well})
+    if len(substrate) > 1:
+        raise PlanError(f"nfet rows of one tile share the substrate, so they need one body net, "
+                        f"not {', '.join(substrate)}")
+    tile_right = max(shape.right for shape in shapes) + devices.SIDE_MARGIN
+    tile_right = max(tile_right, riser_room(len(plan.risers)) if plan.risers else 0)
+
+    fingers = []
+    rows_tracks = []
+    y = 0
+    bottom = _row_bottom(shapes[0]) - 175
+    row_top = 0
+    previous = None
+    for row, shape in zip(plan.rows, shapes):
+        if previous is not None:
+            y = row_top + ROW_GAP - _row_bottom(shape)
+            if previous.well and shape.well:
+                well_top = previous_y + previous.geometry.width + R["nwell_pdiff_enc"]
+                gap = (y + _row_bottom(shape)) - well_top
+                y += max(0, R["nwell_space"] - gap)
+        row_top, centers = draw_row(plan, row, shape, top, y, tile_right, fingers)
+        rows_tracks.append(centers)
+        previous, previous_y = shape, y
+
+    draw_risers(plan, top, rows_tracks, tile_right)
 
     # ports on their tracks
     for port in plan.ports:
         net = plan.labels.get(port)
         if net is None:
             continue
-        if net not in tracks:
+        found = [tracks[net] for tracks in rows_tracks if net in tracks]
+        if not found:
             raise PlanError(f"port '{port}' has no track to carry its label")
-        center = tracks[net]
+        center = found[0]
         half = devices.TRACK_WIDTH // 2
-        box(top, "met2.pin", 100, center - half, 100 + 600, center + half)
-        label(top, "met2.label", port, 100 + 300, center)
+        box(top, "met2.pin", 100, center - half, 100 + PIN_LENGTH, center + half)
+        label(top, "met2.label", port, 100 + PIN_LENGTH // 2, center)
 
-    box(top, "boundary", 0, -row_pitch, right, row_top + 100)
+    if plan.rings:
+        outer = rings.draw(top, top.bbox(), plan.rings)
+        box(top, "boundary", outer.left, outer.bottom, outer.right, outer.top)
+    else:
+        box(top, "boundary", 0, bottom, tile_right, row_top + 100)
     lay.flatten(top.cell_index(), -1, True)
-    return lay, top
+    return Drawing(lay, top, fingers)
+
+
+def layout(plan):
+    """Build the layout of a plan; returns (Layout, top Cell)."""
+    drawing = draw(plan)
+    return drawing.layout, drawing.top
 
 
 def save_gds(lay, path):

@@ -12,13 +12,12 @@ by reviewers who had no part in the plan and read only the request, the locked
 limits and the plan. Every finding is a case
 that fails, worked through with concrete numbers, and the plan was changed for
 every finding except the part of R10 that was rejected. Build steps are those
-of the build order in *adaptivetiles architecture*, section 6. Only step 1
-exists today (the package, the nfet MOS row drawing and the ``mirror`` tile
-``tailmirror`` with four drawing variants, signed off through
-``signoff/tiles.toml`` with DRC in KLayout and Magic, LVS, PEX and the ratio
-testbench ``benches/mirror.sp``). A finding
-that nothing covers yet names the step and the ``signoff/pending`` row that
-will cover it.
+of the build order in *adaptivetiles architecture*, section 6. Steps 1 and 2
+exist today: the package with its unit array, nfet, pfet and lvt rows, the
+``mirror`` and ``pair`` presets, and the tiles of ``signoff/tiles.toml``
+(DRC in KLayout and Magic, LVS, PEX, the ratio testbench ``benches/mirror.sp``
+and the offset testbench ``benches/pair.sp``). A finding that nothing covers
+yet names the step and the ``signoff/pending`` row that will cover it.
 
 1. Findings of the architecture review
 ======================================
@@ -54,7 +53,7 @@ in the following table.
      - high
      - MN1, MN2, MP1, the detector, the inverter and the series switches share neither gate nor source, so neither the mirror nor the pair primitive can draw them. Nothing writes the ``build/fvf`` that ``adaptivetiles ring --around build/fvf`` needs.
      - A general unit array whose letters name their own drain, gate, source and body nets, with nfet and pfet rows in one tile. Mirror, pair, MIM array and resistor string are presets of it. Every LDO sub-block is a named block with its own cell, built by ``adaptivetiles block NAME``.
-     - Nothing yet. The array comes at build step 2 (``adaptivetiles:array``) and the ``ring`` command at step 3 (``adaptivetiles:cli:ring``). The sub-blocks and a test that ``adaptivetiles ring --around build/fvf`` builds come at step 6 (``adaptivetiles:cli:block``), and DRC and LVS of ``fvf`` at step 7 (``ldo_fvf:drc``, ``ldo_fvf:lvs``).
+     - In part. The array exists: ``tests/test_array.py`` builds a tile of two inverters whose nfet and pfet rows carry their own nets and checks each device's nets, and ``signoff/tiles.toml`` holds ``inverter_pair``, ``array_stack`` and ``array_lvt`` clean in DRC, LVS and extraction. The ``ring`` command exists, with ``ring_tailmirror``, ``ring_eapair`` and ``ring_array`` in ``signoff/tiles.toml`` and ``tests/test_rings.py``. The sub-blocks and a test that ``adaptivetiles ring --around build/fvf`` builds come at step 6 (``adaptivetiles:cli:block``), and DRC and LVS of ``fvf`` at step 7 (``ldo_fvf:drc``, ``ldo_fvf:lvs``).
    * - R5
      - medium
      - The first loop model takes the amplifier Gm at the weak-inversion limit (gm/ID of 30 per volt) at 12 uA per device, five to seven times what an ``eapair``-sized pair gives there. It also leaves 0.3 to 0.5 pF off the 1 MOhm divider tap. Together these drop the margin at 5 mA from 66 to about 28 deg, and the feed-forward lead loses 5 to 11 deg.

@@ -28,19 +28,36 @@ def all_files(folder):
     return found
 
 
+def assert_round_trip(tile, folder):
+    """The plan reads back equal, and both draw byte-identical GDS."""
+    from adaptivetiles import Tile, plan as planfile
+
+    path = folder / "round.plan"
+    planfile.write(tile.plan, str(path))
+    again = planfile.read(str(path))
+    assert again == tile.plan
+    first = tile.gds(str(folder / "a.gds"))
+    second = Tile(again).gds(str(folder / "b.gds"))
+    with open(first, "rb") as one, open(second, "rb") as other:
+        assert one.read() == other.read()
+
+
 @pytest.fixture
 def workdir(tmp_path):
     return tmp_path
 
 
 def bench_deck(bench, dut, corner="tt", vdd=1.8, temp=27):
-    """A standalone deck: the bench with the models, supply and cell that signoff adds."""
+    """A standalone deck: the bench with the models, supply and cells that signoff adds.
+
+    dut is one netlist file, or a list of them for a bench of several cells."""
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech",
                        "combined", "sky130.lib.spice")
     with open(os.path.join(ROOT, "benches", bench)) as stream:
         title, _, body = stream.read().partition("\n")
+    duts = [dut] if isinstance(dut, (str, os.PathLike)) else list(dut)
     head = [title, f".lib {lib} {corner}", f".param vdd={vdd}", f".temp {temp}",
-            f".include {dut}"]
+            *(f".include {path}" for path in duts)]
     return "\n".join(head) + "\n" + body
 
 

@@ -45,14 +45,30 @@ from PyPI as named. No package had to be replaced by another.
 The command line and the Python calls are two faces of the same functions.
 
     adaptivetiles tile mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:4 --pattern ABBBBA --dummies 1 -o build/tailmirror
-    adaptivetiles netlist build/tailmirror.plan
+    adaptivetiles tile pair --dev pfet_01v8 --w 4 --l 0.5 --centroid ABBA/BAAB -o build/eapair
+    adaptivetiles tile array --pattern AB/CD \
+        --device A nfet_01v8 1 0.15 Y1 A1 VSS VSS --device B nfet_01v8 1 0.15 Y2 A2 VSS VSS \
+        --device C pfet_01v8 2 0.15 Y1 A1 VDD VDD --device D pfet_01v8 2 0.15 Y2 A2 VDD VDD \
+        -o build/inverter_pair
+    adaptivetiles ring --kind psub+dnw --around build/tailmirror
+    adaptivetiles netlist build/eapair.plan
 
-    from adaptivetiles import mirror
+    from adaptivetiles import Unit, array, mirror, pair, ring
     p = mirror(dev='nfet_01v8', ratio=(1, 4))
     p.spice()
     p.gds()
+    q = pair(dev='pfet_01v8', w=4, l=0.5, centroid='ABBA/BAAB')
+    r = ring(p, kind='psub+dnw')
 
-`tile mirror` writes `PREFIX.plan`, `PREFIX.gds` and `PREFIX.spice`.
+Every `tile` command writes `PREFIX.plan`, `PREFIX.gds` and `PREFIX.spice`.
+`array` is the general unit array: each `--device` gives a letter, its kit
+device, finger W and L in um, and its drain, gate, source and body nets.
+`mirror` and `pair` are presets of it. `ring` wraps a tile in a substrate-tap
+ring (`psub`), an n-tap ring in an n-well (`nwell`) or a deep n-well with its
+n-well ring and p-well taps (`dnw`), and writes the result beside the input as
+`PREFIX_KINDS` unless `-o` is given. Every ring net is a port, and nfets inside
+a deep n-well take its p-well net (`VPW`) as their body. The pattern rules,
+the rings and every parameter are in `doc/primitives.rst`.
 `netlist` prints the reference subcircuit of a plan, and `gds PLAN -o FILE`
 draws a plan again.
 
@@ -63,14 +79,21 @@ refused.
 
 | Input | Accepted |
 |---|---|
-| `--dev` | a device of the kit table (`nokit` is refused) |
+| `--dev`, `--device` kind | `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` or `pfet_01v8_lvt` (`nokit` is refused) |
 | `--w`, `--l` | a finite number of um on the 5 nm grid, above 0 and at most 100 um (the last bin of the kit's models), and L at least the device's minimum |
 | finger width after spreading | at least the device's minimum (0.42 um) |
 | `--ratio` | two or more whole numbers from 1 to 256, one for each letter of the pattern |
-| `--pattern` | capital letters from A without gaps, one per slot |
+| `--pattern` (mirror) | capital letters from A without gaps, one per slot |
+| `--pattern` (array), `--centroid` | capital letters with `/` between rows, every letter a device and every device in a slot, at most 16 rows |
+| a row | one device kind, size and body net, so no nfet and pfet letters together |
+| nfet rows | one body net for all of them (the substrate) |
+| `--centroid` | A and B only, rows of equal length, A and B on one centroid |
+| net names | a letter followed by letters, digits or `_` |
 | `--dummies` | a whole number from 0 to 8 |
+| `--dummy-rows` | a whole number from 0 to 2 |
 | fingers in a row | at most 256, dummies included |
-| plan file | present, readable, TOML of plan format 1, consistent |
+| `ring --kind` | `psub`, `nwell` or `dnw`, or several joined by `+`, each once; one deep n-well in a tile |
+| plan file, `--around` | present, readable, TOML of plan format 1, consistent |
 
 A letter of the pattern is one slot of the row. Without `--ratio` every slot
 holds one unit of `--w` by `--l`. With `--ratio` each device has that many
@@ -96,17 +119,13 @@ from written estimates in `doc/` before their benches are run.
 | Cell | Drawn | Bench rows | Estimate |
 |---|---|---|---|
 | `tailmirror` | `nfet_01v8`, 1:4, ABBBBA, one dummy each side | `ratio_err`, `ratio_spread` | `doc/tailmirror.rst` |
+| `eapair` | `pfet_01v8`, W 4 um, L 0.5 um, ABBA/BAAB | `pair_offset`, `pair_spread` | `doc/eapair.rst` |
+| `eapair_lvt` | `pfet_01v8_lvt`, W 4 um, L 0.5 um, ABBA/BAAB | `pair_offset_lvt`, `pair_spread_lvt` | `doc/eapair.rst` |
 
-Four drawing variants of `mirror` are signed off in DRC, LVS and PEX only, with
-no bench, to hold the drawing at the corners of its range. They are listed in
-the following table.
-
-| Cell | Drawn |
-|---|---|
-| `mirror_short` | L 0.15 um, 0.42 um fingers, 1:1 on ABBA |
-| `mirror_wide` | L 0.5 um, 1:2 on ABBA, two dummies each side |
-| `mirror_three` | L 4 um, three devices on ABCCBA |
-| `mirror_fine` | L 0.18 um, 1:8 on the default pattern |
+Six drawing variants and three ringed tiles (`ring_tailmirror`, `ring_eapair`
+and `ring_array`) are signed off in DRC, LVS and PEX only, with no bench, to
+hold the drawing at the corners of its range. `doc/primitives.rst` lists
+them with the arguments that build them.
 
 ## 5. Open items
 
