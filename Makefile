@@ -5,7 +5,8 @@
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 TILES   := tailmirror mirror_short mirror_wide mirror_three mirror_fine mirror_pfet \
-           eapair eapair_lvt inverter_pair array_stack array_lvt
+           eapair eapair_lvt inverter_pair array_stack array_lvt cap_ratio cap_ccap \
+           res_divider res_high
 SOURCES := $(wildcard adaptivetiles/*.py) pyproject.toml
 
 .PHONY: all install tiles figures signoff test clean
@@ -50,9 +51,15 @@ inverter_pair := array --pattern AB/CD \
 array_stack   := array --pattern A/B --dummy-rows 1 \
                  --device A pfet_01v8 1 0.15 Y A VDD VDD \
                  --device B pfet_01v8 1 0.15 Z B VDD VDD
+cap_ratio     := cap --w 5 --l 5 --ratio 1:4 --scale 2
+cap_ccap      := cap --w 5 --l 5 --units 80
 array_lvt     := array --pattern ABBA --dummies 2 \
                  --device A nfet_01v8_lvt 0.42 0.15 Y GA VSS VSS \
                  --device B nfet_01v8_lvt 0.42 0.15 Y GB VSS VSS
+res_divider   := res --dev res_xhigh_po --w 0.69 --l 39.625 --segments 32 --taps 16 \
+                 --pattern ABBA --dummies 1
+res_high      := res --dev res_high_po --w 1.41 --l 5 --segments 6 --taps 2 4 \
+                 --pattern ABCCBA --dummies 2
 
 build/%.gds: $(SOURCES) | install
 	$(PYTHON) -m adaptivetiles tile $($*) -o build/$*

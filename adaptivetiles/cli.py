@@ -6,9 +6,9 @@ import argparse
 import os
 import sys
 
-from . import pdk, plan as planfile
+from . import pdk, plan as planfile, resistors
 from .plan import PlanError
-from .primitives import Tile, Unit, array, mirror, pair, ring, ring_kinds
+from .primitives import Tile, Unit, array, cap_array, mirror, pair, ring, ring_kinds
 
 
 class Usage(Exception):
@@ -54,6 +54,19 @@ def _parser():
     par.add_argument("--dummies", type=int, default=1)
     par.add_argument("--body", help="body net (default VDD for pfet, VSS for nfet; S ties it to the source)")
     par.add_argument("-o", "--output", required=True)
+
+    cap = kinds.add_parser("cap", help="cap_mim_m3_1 unit array")
+    cap.add_argument("--dev", default="cap_mim_m3_1")
+    cap.add_argument("--w", type=float, default=5.0, help="unit width, um")
+    cap.add_argument("--l", type=float, default=5.0, help="unit length, um")
+    cap.add_argument("--ratio", type=_ratio, help="units of each capacitor, e.g. 1:4")
+    cap.add_argument("--scale", type=int, default=1, help="units for each step of the ratio")
+    cap.add_argument("--units", type=int, help="units of a single capacitor")
+    cap.add_argument("--pattern", help="unit rows, one capacitor a row, rows split by '/'")
+    cap.add_argument("--dummies", type=int, default=1, help="rings of dummy units")
+    cap.add_argument("-o", "--output", required=True)
+
+    resistors.add_cli(kinds)
 
     arr = kinds.add_parser("array", help="general unit array")
     arr.add_argument("--device", action="append", nargs=8, required=True,
@@ -111,6 +124,11 @@ def _tile(args):
     if args.kind == "pair":
         return pair(dev=args.dev, w=args.w, l=args.l, centroid=args.centroid, ratio=args.ratio,
                     dummies=args.dummies, body=args.body, name=name)
+    if args.kind == "cap":
+        return cap_array(dev=args.dev, w=args.w, l=args.l, ratio=args.ratio, scale=args.scale,
+                         units=args.units, pattern=args.pattern, dummies=args.dummies, name=name)
+    if args.kind == "res":
+        return resistors.cli_tile(args, name)
     return array(_units(args.device), args.pattern, dummies=args.dummies,
                  dummy_rows=args.dummy_rows, ports=args.ports, name=name)
 

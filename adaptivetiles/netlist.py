@@ -5,11 +5,6 @@
 from . import pdk
 
 
-def _number(value):
-    text = f"{value:.4f}".rstrip("0").rstrip(".")
-    return text or "0"
-
-
 def spice(plan):
     """Subcircuit text of the circuit part; the drawing part is never read."""
     lines = [
@@ -17,10 +12,17 @@ def spice(plan):
         f".subckt {plan.name} {' '.join(plan.ports)}",
     ]
     for dev in plan.devices:
+        if pdk.is_passive(dev.kind):
+            kind = pdk.PASSIVES[dev.kind]
+            nets = " ".join(dev.net(pin) for pin in kind.pins)
+            for unit in range(dev.fingers):
+                lines.append(f"X{dev.name}_{unit} {nets} {kind.model(dev.w)} "
+                             f"{kind.params(dev.w, dev.l)}")
+            continue
         kind = pdk.DEVICES[dev.kind]
         for finger in range(dev.fingers):
             lines.append(
                 f"X{dev.name}_{finger} {dev.d} {dev.g} {dev.s} {dev.b} {kind.model} "
-                f"w={_number(dev.w)} l={_number(dev.l)}")
+                f"w={pdk.spice_number(dev.w)} l={pdk.spice_number(dev.l)}")
     lines.append(f".ends {plan.name}")
     return "\n".join(lines) + "\n"

@@ -39,6 +39,15 @@ LAYERS = {
     "met3":       (70, 20),
     "met3.label": (70, 5),
     "met3.pin":   (70, 16),
+    "via3":       (70, 44),
+    "capm":       (89, 44),
+    "met4":       (71, 20),
+    "met4.label": (71, 5),
+    "met4.pin":   (71, 16),
+    "via4":       (71, 44),
+    "met5":       (72, 20),
+    "met5.label": (72, 5),
+    "met5.pin":   (72, 16),
     "boundary":   (235, 4),
 }
 
@@ -94,6 +103,22 @@ RULES = {
     "met3_via2_enc":        65,   # m3.4
     "met3_via2_enc_end":    85,   # via2.5, two adjacent sides
     "met3_area":        240000,   # m3.6, nm2
+    "via3":                200,   # via3.1
+    "via3_space":          200,   # via3.2
+    "met3_via3_enc":        90,   # via3.4 and via3.5
+    "met4_width":          300,   # m4.1
+    "met4_space":          300,   # m4.2
+    "met4_via3_enc":        65,   # m4.3
+    "via4":                800,   # via4.1
+    "met4_via4_enc":       190,   # via4.4
+    "met5_width":         1600,   # m5.1
+    "met5_space":         1600,   # m5.2
+    "met5_via4_enc":       310,   # m5.3
+    "capm_width":         1000,   # capm.1
+    "capm_space":          840,   # capm.2a
+    "met3_capm_enc":       140,   # capm.3
+    "capm_via3_enc":       140,   # capm.4
+    "capm_via3_space":     140,   # capm.5
     "implant_diff_enc":    125,   # nsd.5a, psd.5a
     "nwell_width":         840,   # nwell.1
     "nwell_space":        1270,   # nwell.2a
@@ -145,6 +170,35 @@ MAX_FINGERS = 256  # per row, dummies included
 MAX_DUMMIES = 8    # per row end
 
 
+@dataclass(frozen=True)
+class PassiveKind:
+    name: str          # kit device name without prefix
+    pins: tuple        # plan terminals in the model's pin order
+    widths: tuple      # um; the kit's fixed widths, or () for any width
+
+    def model(self, w):
+        if not self.widths:
+            return "sky130_fd_pr__" + self.name
+        return "sky130_fd_pr__" + self.name + "_" + f"{w:.2f}".replace(".", "p")
+
+    def params(self, w, l):
+        return f"l={spice_number(l)}" if self.widths else f"w={spice_number(w)} l={spice_number(l)}"
+
+
+def spice_number(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return text or "0"
+
+
+# A MIM's top plate (capm, c0) comes first; a resistor's body is the substrate.
+POLY_RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+PASSIVES = {
+    "cap_mim_m3_1": PassiveKind("cap_mim_m3_1", ("d", "s"), ()),
+    "res_high_po":  PassiveKind("res_high_po", ("d", "s", "b"), POLY_RES_WIDTHS),
+    "res_xhigh_po": PassiveKind("res_xhigh_po", ("d", "s", "b"), POLY_RES_WIDTHS),
+}
+
+
 class PdkError(ValueError):
     pass
 
@@ -153,6 +207,16 @@ def device(name):
     if not isinstance(name, str) or name not in DEVICES:
         raise PdkError(f"unknown device '{name}' (known: {', '.join(sorted(DEVICES))})")
     return DEVICES[name]
+
+
+def passive(name):
+    if not isinstance(name, str) or name not in PASSIVES:
+        raise PdkError(f"unknown device '{name}' (known: {', '.join(sorted(PASSIVES))})")
+    return PASSIVES[name]
+
+
+def is_passive(name):
+    return name in PASSIVES
 
 
 def to_nm(um):

@@ -7,6 +7,8 @@ import tempfile
 import tomllib
 from dataclasses import dataclass, field
 
+from . import pdk
+
 FORMAT = 1
 TERMINALS = ("d", "g", "s", "b")
 
@@ -72,6 +74,7 @@ class Plan:
     labels: dict = field(default_factory=dict)   # port -> track net it labels
     risers: list = field(default_factory=list)   # nets whose row tracks are joined on met3
     rings: list = field(default_factory=list)    # Ring, from the inside out
+    passive: dict = field(default_factory=dict)  # placement of a MIM array or resistor string
 
     def device(self, name):
         for dev in self.devices:
@@ -84,7 +87,7 @@ class Plan:
         for dev in self.devices:
             for terminal in TERMINALS:
                 net = dev.net(terminal)
-                if net not in found:
+                if net and net not in found:
                     found.append(net)
         for ring in self.rings:
             for net in (ring.net, ring.well):
@@ -134,6 +137,8 @@ def dumps(plan):
         })
     _table(lines, "[drawing]", {"risers": plan.risers})
     _table(lines, "[drawing.labels]", plan.labels)
+    if plan.passive:
+        _table(lines, "[drawing.passive]", plan.passive)
     for ring in plan.rings:
         _table(lines, "[[drawing.ring]]", {"kind": ring.kind, "net": ring.net, "well": ring.well})
     for row in plan.rows:
@@ -239,8 +244,11 @@ def loads(text, where="plan"):
             tracks=_strings(entry, "tracks", at),
             straps=_strings(entry, "straps", at),
         ))
-    if not rows:
-        raise PlanError(f"{where}: the drawing has no row")
+    passive = drawing.get("passive", {})
+    if not isinstance(passive, dict):
+        raise PlanError(f"{where}: drawing.passive must be a table")
+    if not rows and not passive:
+        raise PlanError(f"{where}: the drawing has no row and no passive placement")
 
     risers = _strings(drawing, "risers", f"{where}: drawing") if "risers" in drawing else []
     rings = []
@@ -265,6 +273,7 @@ def loads(text, where="plan"):
         labels=labels,
         risers=risers,
         rings=rings,
+        passive=passive,
     )
     check(plan, where)
     return plan
@@ -322,6 +331,18 @@ def check(plan, where="plan"):
             if not 0 < index < len(row.fingers):
                 raise PlanError(f"{at}: break {index} is outside the row")
     for dev in plan.devices:
+        if pdk.is_passive(dev.kind):
+            kind = pdk.PASSIVES[dev.kind]
+            if any(not dev.net(pin) for pin in kind.pins):
+                raise PlanError(f"{where}: device '{dev.name}' leaves a terminal of "
+                                f"{dev.kind} without a net")
+            if dev.fingers < 1:
+                raise PlanError(f"{where}: device '{dev.name}' has no unit")
+            continue
+        if dev.kind not in pdk.DEVICES:
+            raise PlanError(f"{where}: device '{dev.name}' is of unknown kind '{dev.kind}'")
+        if not all(dev.net(t) for t in TERMINALS):
+            raise PlanError(f"{where}: device '{dev.name}' leaves a terminal without a net")
         if drawn[dev.name] != dev.fingers:
             raise PlanError(
                 f"{where}: device '{dev.name}' has {dev.fingers} fingers in the circuit "

@@ -9,7 +9,7 @@ import re
 import string
 from dataclasses import dataclass
 
-from . import netlist, pdk, plan as planfile, rings, tiler
+from . import mim, netlist, pdk, plan as planfile, rings, tiler
 from .plan import RING_KINDS, TERMINALS, Device, Plan, PlanError, Ring, Row
 
 BREAK_COST = 1000
@@ -549,6 +549,9 @@ def _fresh(base, taken):
 
 
 def _polarity(dev):
+    """n for a device on the substrate (nfets, poly resistors), p in an n-well, or None."""
+    if pdk.is_passive(dev.kind):
+        return "n" if "b" in pdk.PASSIVES[dev.kind].pins else None
     return pdk.device(dev.kind).polarity
 
 
@@ -594,7 +597,8 @@ def ring(tile, kind, name=None):
             for dev in nfets:
                 dev.b = well
                 if dev.dummy:
-                    dev.d = dev.g = dev.s = well
+                    dev.d = dev.s = well
+                    dev.g = well if dev.g else ""
             for existing in plan.rings:
                 if existing.kind == "psub" and existing.net in substrate:
                     existing.net = well
@@ -622,3 +626,62 @@ def ring(tile, kind, name=None):
     result = Tile(plan)
     result.layout()
     return result
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitor array
+# ------------------------------------------------------------------------------
+
+
+def _whole(what, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+        raise PlanError(f"{what} must be a whole number from {low} to {high}")
+    return value
+
+
+def cap_array(dev="cap_mim_m3_1", w=5.0, l=5.0, ratio=None, scale=1, units=None, pattern=None,
+              dummies=1, name="cap"):
+    """cap_mim_m3_1 units on a common centroid, one capacitor in each unit row.
+
+    The capacitors share the bottom plate BOT; each has its own top plate.
+    """
+    kind = pdk.passive(dev)
+    if kind.name != "cap_mim_m3_1":
+        raise PlanError(f"device '{dev}' is not a MIM capacitor")
+    check_net(name)
+    for what, value in (("W", w), ("L", l)):
+        check_size(f"unit {what}", value, mim.UNIT_MAX / 1000)
+        if value < mim.UNIT_MIN / 1000:
+            raise PlanError(f"unit {what} {value:g} um is below the {mim.UNIT_MIN / 1000:g} um "
+                            f"that the array draws (the kit's own minimum is "
+                            f"{pdk.RULES['capm_width'] / 1000:g} um)")
+    _whole("dummy rings", dummies, 0, 2)
+    _whole("scale", scale, 1, 16)
+    given = [item is not None for item in (ratio, units, pattern)]
+    if sum(given) > 1:
+        raise PlanError("give one of a ratio, a unit count or a pattern")
+    if pattern is not None:
+        rows = split_rows(pattern)
+        _letters("".join(rows))
+    else:
+        if ratio is not None:
+            ratio = check_ratio(ratio)
+            counts = {string.ascii_uppercase[k]: term * scale for k, term in enumerate(ratio)}
+        else:
+            counts = {"A": _whole("units", 4 if units is None else units, 1, mim.MAX_UNITS)}
+        if sum(counts.values()) > mim.MAX_UNITS:
+            raise PlanError(f"an array holds at most {mim.MAX_UNITS} units")
+        rows = mim.auto_grid(counts, pdk.to_nm(w), pdk.to_nm(l))
+    if sum(len(row) for row in rows) > mim.MAX_UNITS:
+        raise PlanError(f"an array holds at most {mim.MAX_UNITS} units")
+    grid = mim.framed(rows, dummies)
+    result = mim.plan(name, dev, w, l, grid)
+    result.params = {"dev": dev, "w": float(w), "l": float(l), "dummies": dummies}
+    if ratio is not None:
+        result.params.update(ratio=list(ratio), scale=scale)
+    if pattern is not None:
+        result.params["pattern"] = pattern
+    planfile.check(result)
+    tile = Tile(result)
+    tile.layout()
+    return tile

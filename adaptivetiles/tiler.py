@@ -2,6 +2,7 @@
 # tiler.py : plan to layout, rows, wells, tracks and labels
 # ==============================================================================
 
+import importlib
 import os
 import tempfile
 from dataclasses import dataclass, field
@@ -304,7 +305,28 @@ def draw(plan):
         raise PlanError(str(error)) from None
 
 
+# The passive drawers import this module's neighbours, so they load on first use.
+PASSIVE_DRAWERS = {"mim": "adaptivetiles.mim", "res": "adaptivetiles.resistors"}
+
+
+def _draw_passive(plan, lay, top):
+    kind = plan.passive.get("kind")
+    if kind not in PASSIVE_DRAWERS:
+        raise PlanError(f"passive placement of kind '{kind}' is not one of "
+                        f"{', '.join(PASSIVE_DRAWERS)}")
+    importlib.import_module(PASSIVE_DRAWERS[kind]).draw(plan, top)
+    if plan.rings:
+        outer = rings.draw(top, top.bbox(), plan.rings)
+    else:
+        outer = top.bbox()
+    box(top, "boundary", outer.left, outer.bottom, outer.right, outer.top)
+    lay.flatten(top.cell_index(), -1, True)
+    return Drawing(lay, top, [])
+
+
 def _draw(plan, lay, top):
+    if plan.passive:
+        return _draw_passive(plan, lay, top)
     shapes = [shape_row(plan, row, number + 1) for number, row in enumerate(plan.rows)]
     substrate = sorted({shape.body for shape in shapes if not shape.well})
     if len(substrate) > 1:

@@ -161,7 +161,48 @@ and the diffusion breaks may change. The pfet wells inside sit on the deep
 n-well, which joins them, so they must share one body net. A second deep
 n-well is refused.
 
-6. Signed-off cells
+6. MIM capacitor arrays
+=======================
+
+``adaptivetiles tile cap`` draws ``cap_mim_m3_1`` units of ``--w`` by ``--l``
+(3 to 30 um) over one ``met3`` bottom plate, ``BOT``, which every capacitor
+shares. Each capacitor has its own top plate, ``TOP`` for one capacitor and
+``TOPA``, ``TOPB`` and so on for several. The units are given in one of three
+ways:
+
+- ``--units N`` for a single capacitor, arranged as the squarest block;
+- ``--ratio 1:4`` with ``--scale K`` for K units for each step of the ratio;
+- ``--pattern`` with one capacitor letter in each unit row, rows split by
+  ``/``.
+
+Every unit row holds one capacitor, and rows are centred. A ratio is placed
+with the rows stacked symmetrically about the middle, preferring full rows and
+then the squarest outline, so every capacitor has the same centroid. At most
+one capacitor may have an odd unit count, so ``1:4`` becomes a single column
+and ``1:4 --scale 2`` becomes rows BB, BB, AA, BB, BB. A ratio or pattern
+that has no common centroid is refused. ``--dummies`` rings of dummy units
+(one by default) surround the array, and each dummy's top plate is strapped
+to the bottom plate, so the netlist writes it shorted and LVS drops it. The
+netlist writes each unit with its top plate first.
+
+The top plates of a row are joined by a ``met4`` strip with ``via3`` arrays
+over the units. The strip narrows to 0.3 um between units and over the
+dummies and ends on a ``met5`` bus at the left of the array, one bus for each
+capacitor, whose pin is at its upper end.
+
+7. Poly resistor strings
+========================
+
+``adaptivetiles tile res`` draws a series string of equal ``res_high_po`` or
+``res_xhigh_po`` segments of one of the kit's fixed widths, joined by li1 at
+alternate ends and tapped at chosen segment boundaries (ports T1, T2, ...).
+A section pattern such as ABBA, repeated over the columns, interleaves the
+sections of a divider on one centroid, and sections that are not neighbours
+are joined on met1 and met2. Dummy segments at both ends are tied to the body
+net, which a p-tap ring around the string carries. ``doc/res_divider.rst``
+gives the drawing rules and every parameter.
+
+8. Signed-off cells
 ===================
 
 The cells of ``signoff/tiles.toml`` are built by ``make tiles`` with the
@@ -186,4 +227,8 @@ Cell                   Built from
 ``ring_tailmirror``    ``ring --kind psub`` around ``tailmirror``
 ``ring_eapair``        ``ring --kind nwell`` around ``eapair``
 ``ring_array``         ``ring --kind psub+dnw`` around ``array_lvt``
+``cap_ratio``          ``cap``, 5 um units, 1:4 with scale 2
+``cap_ccap``           ``cap``, 80 units of 5 um, 4.2 pF
+``res_divider``        ``res``, res_xhigh_po 0.69 um, 32 segments tapped at 16, ABBA
+``res_high``           ``res``, res_high_po 1.41 um, six segments, taps 2 and 4, ABCCBA
 =====================  ==========================================================

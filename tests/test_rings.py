@@ -189,3 +189,15 @@ def test_deep_well_ring_keeps_the_kit_overlaps():
     # every nfet of the tile lies over the deep well, inside the isolated p-well
     ndiff = region(bare, "diff") & region(bare, "nsdm")
     assert (ndiff - kdb.Region(opening)).is_empty()
+
+
+def test_rings_around_passive_tiles():
+    from adaptivetiles import cap_array, res_string
+
+    resistor = ring(res_string(dev="res_high_po", w=1.41, l=5, segments=6, taps=(2, 4),
+                               pattern="ABCCBA", dummies=2, name="res_high"), "psub+dnw")
+    well = resistor.plan.rings[0].well
+    assert {dev.b for dev in resistor.plan.devices} == {well}
+    capacitor = ring(cap_array(ratio=(1, 4), scale=2, name="cap_ratio"), "psub")
+    assert capacitor.plan.rings[0].net == "VSUB"
+    assert capacitor.plan.ports[-1] == "VSUB"

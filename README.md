@@ -50,6 +50,8 @@ The command line and the Python calls are two faces of the same functions.
         --device A nfet_01v8 1 0.15 Y1 A1 VSS VSS --device B nfet_01v8 1 0.15 Y2 A2 VSS VSS \
         --device C pfet_01v8 2 0.15 Y1 A1 VDD VDD --device D pfet_01v8 2 0.15 Y2 A2 VDD VDD \
         -o build/inverter_pair
+    adaptivetiles tile cap --w 5 --l 5 --ratio 1:4 --scale 2 -o build/cap_ratio
+    adaptivetiles tile res --dev res_xhigh_po --w 0.69 --l 39.625 --segments 32 --taps 16 --pattern ABBA -o build/res_divider
     adaptivetiles ring --kind psub+dnw --around build/tailmirror
     adaptivetiles netlist build/eapair.plan
 
@@ -68,7 +70,10 @@ ring (`psub`), an n-tap ring in an n-well (`nwell`) or a deep n-well with its
 n-well ring and p-well taps (`dnw`), and writes the result beside the input as
 `PREFIX_KINDS` unless `-o` is given. Every ring net is a port, and nfets inside
 a deep n-well take its p-well net (`VPW`) as their body. The pattern rules,
-the rings and every parameter are in `doc/primitives.rst`.
+the rings and every parameter are in `doc/primitives.rst`. `tile cap` draws
+`cap_mim_m3_1` units on a shared bottom plate, one capacitor in each unit row
+and every capacitor on one centroid. `tile res` draws a tapped string of poly
+resistor segments, with an interleaved section pattern for a divider.
 `netlist` prints the reference subcircuit of a plan, and `gds PLAN -o FILE`
 draws a plan again.
 
@@ -92,6 +97,8 @@ refused.
 | `--dummies` | a whole number from 0 to 8 |
 | `--dummy-rows` | a whole number from 0 to 2 |
 | fingers in a row | at most 256, dummies included |
+| `tile cap` | `cap_mim_m3_1`; units of 3 to 30 um; one of `--units` (1 to 256), `--ratio` with `--scale` (1 to 16) or `--pattern`; a placement with one centroid, which allows at most one capacitor with an odd unit count; 0 to 2 dummy rings |
+| `tile res` | `res_high_po` or `res_xhigh_po` at a kit width (0.35, 0.69, 1.41, 2.85, 5.73 um); body 0.51 to 100 um; 1 to 256 segments; taps on existing segment boundaries; a section pattern that divides the segment count |
 | `ring --kind` | `psub`, `nwell` or `dnw`, or several joined by `+`, each once; one deep n-well in a tile |
 | plan file, `--around` | present, readable, TOML of plan format 1, consistent |
 
@@ -121,8 +128,11 @@ from written estimates in `doc/` before their benches are run.
 | `tailmirror` | `nfet_01v8`, 1:4, ABBBBA, one dummy each side | `ratio_err`, `ratio_spread` | `doc/tailmirror.rst` |
 | `eapair` | `pfet_01v8`, W 4 um, L 0.5 um, ABBA/BAAB | `pair_offset`, `pair_spread` | `doc/eapair.rst` |
 | `eapair_lvt` | `pfet_01v8_lvt`, W 4 um, L 0.5 um, ABBA/BAAB | `pair_offset_lvt`, `pair_spread_lvt` | `doc/eapair.rst` |
+| `cap_ratio` | `cap_mim_m3_1`, 5 um units, 1:4 with scale 2 | `cap_ratio_err`, `cap_spread`, `cap_total` | `doc/cap_ratio.rst` |
+| `res_divider` | `res_xhigh_po`, 0.69 um, 32 segments tapped at one half, ABBA | `div_ratio_err`, `div_ratio_spread`, `div_r_total` | `doc/res_divider.rst` |
 
-Six drawing variants and three ringed tiles (`ring_tailmirror`, `ring_eapair`
+Eight drawing variants (with the 4.2 pF `cap_ccap` and the `res_high_po`
+string `res_high`) and three ringed tiles (`ring_tailmirror`, `ring_eapair`
 and `ring_array`) are signed off in DRC, LVS and PEX only, with no bench, to
 hold the drawing at the corners of its range. `doc/primitives.rst` lists
 them with the arguments that build them.
