@@ -9,7 +9,7 @@ TILES   := tailmirror mirror_short mirror_wide mirror_three mirror_fine mirror_p
            res_divider res_high
 SOURCES := $(wildcard adaptivetiles/*.py) pyproject.toml
 
-.PHONY: all install tiles figures signoff test clean
+.PHONY: all install tiles gmid figures signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -73,6 +73,10 @@ ring_array      := psub+dnw array_lvt
 $(foreach ring,$(RINGS),build/$(ring).gds): build/ring_%.gds: build/$$(word 2,$$(ring_$$*)).gds
 	$(PYTHON) -m adaptivetiles ring --kind $(word 1,$(ring_$*)) \
 	    --around build/$(word 2,$(ring_$*)) -o build/ring_$*
+
+# gm/ID tables of the kit devices, cached in build/gmid by input hash
+gmid: install
+	$(PYTHON) -m adaptivetiles gmid build
 
 # pictures of the docs, committed; remade by hand after a drawing change
 figures: build/eapair.gds

@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from . import pdk, plan as planfile, resistors
+from . import gmid, pdk, plan as planfile, resistors
 from .plan import PlanError
 from .primitives import Tile, Unit, array, cap_array, mirror, pair, ring, ring_kinds
 
@@ -83,6 +83,24 @@ def _parser():
     wrap.add_argument("--around", required=True, help="the tile, as PREFIX or PREFIX.plan")
     wrap.add_argument("-o", "--output", help="output prefix (default: beside the input)")
 
+    tables = commands.add_parser("gmid", help="gm/ID tables of the kit devices")
+    actions = tables.add_subparsers(dest="action", required=True, parser_class=Parser)
+    sweep = actions.add_parser("build", help="sweep every device and corner into build/gmid")
+    sweep.add_argument("--folder", default="build/gmid")
+    sweep.add_argument("--workers", type=int, default=2)
+    for action in ("point", "width"):
+        look = actions.add_parser(action, help=f"look up a {action} in the tables")
+        look.add_argument("--table", help="table file (default: the one of the current sweep)")
+        look.add_argument("--dev", required=True)
+        look.add_argument("--corner", required=True)
+        look.add_argument("--l", type=float, required=True, help="um, a swept length")
+        look.add_argument("--vds", type=float, required=True, help="V, magnitude")
+        look.add_argument("--gmid", type=float, help="gm/ID, 1/V")
+        if action == "point":
+            look.add_argument("--vgs", type=float, help="V, magnitude")
+        else:
+            look.add_argument("--id", type=float, required=True, help="drain current, A")
+
     net = commands.add_parser("netlist", help="print the reference SPICE of a plan")
     net.add_argument("plan")
 
@@ -133,6 +151,22 @@ def _tile(args):
                  dummy_rows=args.dummy_rows, ports=args.ports, name=name)
 
 
+def _gmid(args):
+    if args.action == "build":
+        print(gmid.build(args.folder, args.workers))
+        return
+    table = gmid.Tables(args.table or os.path.join("build", "gmid", f"tables-{gmid.key()}.npz"))
+    if args.action == "width":
+        if args.gmid is None:
+            raise Usage("width needs --gmid")
+        width = table.width_for(args.dev, args.corner, args.l, args.vds, args.id, args.gmid)
+        print(f"width_um = {width:.6g}")
+        return
+    found = table.point(args.dev, args.corner, args.l, args.vds, vgs=args.vgs, gm_id=args.gmid)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
 def run(argv):
     args = _parser().parse_args(argv)
     if args.command == "tile":
@@ -147,6 +181,8 @@ def run(argv):
         tile = ring(inner, args.kind, name=_name(output))
         tile.write(output)
         print(f"{output}.plan {output}.gds {output}.spice")
+    elif args.command == "gmid":
+        _gmid(args)
     elif args.command == "netlist":
         sys.stdout.write(Tile(planfile.read(args.plan)).spice())
     elif args.command == "gds":
@@ -157,7 +193,7 @@ def run(argv):
 def main(argv=None):
     try:
         return run(sys.argv[1:] if argv is None else argv)
-    except (Usage, PlanError, pdk.PdkError) as error:
+    except (Usage, PlanError, pdk.PdkError, gmid.GmidError) as error:
         print(f"adaptivetiles: error: {error}", file=sys.stderr)
         return 2
 

@@ -38,7 +38,7 @@ in the following table.
      - high
      - The 100 uA to 5 mA step slews VOUT at 4.9 mV/us, which drives only 4.9 nA through a 1 pF Ccap against 5 to 20 nA of FVF bias. MN2 never cuts off and node C moves by 10 to 130 mV. An inverter whose threshold follows VIN and the corner then either never trips or stays tripped at rest, drawing 10 to 30 uA against the specification's 1.5 uA Iq.
      - Ccap of 3 to 5 pF and MP1 at 2 to 3 nA, so that Ccap carries at least twice the MP1 current at 1.4 mV/us at ``ff_hot``. The detector is a current comparator on node C whose threshold follows the FVF bias.
-     - Nothing yet. The detector trip cases of the FVF study (trip at 1 and 4.9 mV/us, no trip at DC or on the line step, every corner and both VIN ends) come at build step 5 under ``adaptivetiles:fvf:trip``. The ``ldo_fvf:spec:iq`` and ``ldo_fvf:spec:undershoot`` rows follow from step 6.
+     - In part. The sizing report ``doc/ldo_sizing.rst`` (run of ``python -m adaptivetiles.blocks.ldo_fvf.sizing`` on the gm/ID tables) finds that the budget does not close at ``ff_hot``: 80 units of ``cap_ccap`` give 3.64 pF there, which drives 5.09 nA at 1.4 mV/us against 5.62 nA for twice MP1. It is listed as ``misses:detector_trip_slope``. The detector trip cases of the FVF study (trip at 1 and 4.9 mV/us, no trip at DC or on the line step, every corner and both VIN ends) come at build step 5 under ``adaptivetiles:fvf:trip``. The ``ldo_fvf:spec:iq`` and ``ldo_fvf:spec:undershoot`` rows follow from step 6.
    * - R2
      - high
      - A tail of 0.5 to 1% of the load gives the amplifier 0.5 to 1 uA at 100 uA of load, enough to move the pass gate within 6 to 12 us. The undershoot stays near 30 to 60 mV without any boost, and the faults that shrink the boost mirror or open Ccap pass the row uncaught.
@@ -63,12 +63,12 @@ in the following table.
      - medium
      - At 100 kHz the 1 uF load is 1.59 Ohm, so 40 dB of PSRR allows 6.3 mS from VIN to VOUT. With the pass gate following only half of VIN and a pass gm of 40 to 60 mS, the loop needs abs(1+T) of 3 to 5 at 100 kHz. The margins above leave PSRR within 3 dB of the limit or below it.
      - The amplifier output is referred to VIN at 100 kHz (cascoded NMOS sink or Cc to VIN), and the loop study records PSRR at ``ss_cold``, ``ss_hot`` and ``sf`` before layout.
-     - Nothing yet. The loop study at build step 6 (``adaptivetiles:study:loop``) and the ``ldo_fvf:spec:psrr_100k`` row.
+     - In part. The sizing report ``doc/ldo_sizing.rst`` gives a pass gm of 26.6 mS at ``ss_cold`` for 5 mA, so a gate that follows half of VIN needs abs(1+T) of 2.37 at 100 kHz and leaves 0.5 dB against an assumed T of 2.3 (``misses:psrr_half_vin_margin``), while a gate that follows VIN with a gain of 0.95 needs 0.53. The loop study at build step 6 (``adaptivetiles:study:loop``) and the ``ldo_fvf:spec:psrr_100k`` row follow.
    * - R7
      - medium
      - At ``ff_hot`` with no load the pass may carry only the 340 nA of the divider. With L 0.35 um and an amplifier output that stops 0.15 V below VIN, the pass conducts 0.75 to 2.2 uA. The amplifier output device leaves saturation and VOUT drifts up where ``vout_err_hi`` is judged.
      - The pass current at the upper swing limit of the amplifier must stay below half the lowest divider current. The pass uses L 0.5 um (about 1 nA per 100 um at VSG 0) and the amplifier output reaches within 0.1 V of VIN.
-     - Nothing yet. Sizing at build step 5, then the ``dcreg`` and ``iq`` testbenches at ``ff_hot`` from step 6 (``ldo_fvf:spec:vout_err_hi``, ``ldo_fvf:spec:iq``).
+     - In part. The sizing report ``doc/ldo_sizing.rst`` gives 0.013 nA through a 525 um pass device of L 0.5 um at VSG 0.1 V and ``ff_hot``, against 176.5 nA, and 1033 nA at L 0.15 um, so L 0.5 um stays. The ``dcreg`` and ``iq`` testbenches at ``ff_hot`` come at step 6 (``ldo_fvf:spec:vout_err_hi``, ``ldo_fvf:spec:iq``).
    * - R8
      - medium
      - ``signoff`` plants each fault in a copy that keeps the built layout unless the entry rebuilds it. Both planned patches would leave the clean GDS and SPICE in place, and neither fault would be caught.

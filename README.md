@@ -137,7 +137,27 @@ and `ring_array`) are signed off in DRC, LVS and PEX only, with no bench, to
 hold the drawing at the corners of its range. `doc/primitives.rst` lists
 them with the arguments that build them.
 
-## 5. Open items
+## 5. gm/ID tables
+
+`make gmid` (or `adaptivetiles gmid build`) sweeps `nfet_01v8`, `pfet_01v8`,
+`nfet_01v8_lvt` and `pfet_01v8_lvt` with 5 um fingers at five lengths each,
+VGS from 0 to 1.95 V and VDS from 0.1 to 1.3 V, at the seven corners of
+`signoff/ldo_fvf.limits.toml`. It runs one ngspice deck for each corner, two
+at a time, each with one thread and its own folder, and keeps the tables in
+`build/gmid/tables-HASH.npz`, where the hash covers every input, so a second
+call reuses them. The sweep takes about 30 s on two cores.
+
+    adaptivetiles gmid point --dev pfet_01v8 --corner ss_cold --l 0.5 --vds 0.4 --vgs 1.5
+    adaptivetiles gmid width --dev nfet_01v8 --corner tt --l 1 --vds 0.4 --id 20e-6 --gmid 15
+
+`point` prints VGS, ID per um, gm/ID, gm/gds, fT and Cgg per um at one VGS or
+one gm/ID, and `width` the width that carries a current at one gm/ID. Voltages
+are magnitudes for pfets. A width is a total of 5 um fingers, because the
+kit's models are binned in finger width. A length, VDS, VGS or gm/ID outside
+the sweep is an error, not an extrapolation. In Python the same look-ups are
+`gmid.load().point(...)` and `.width_for(...)`.
+
+## 6. Open items
 
 `signoff/pending` is the one list of open items, and CI prints it. The review
 findings of the plan and the cases that cover them are kept in
