@@ -9,7 +9,7 @@ TILES   := tailmirror mirror_short mirror_wide mirror_three mirror_fine mirror_p
            res_divider res_high
 SOURCES := $(wildcard adaptivetiles/*.py) pyproject.toml
 
-.PHONY: all install tiles gmid figures signoff test clean
+.PHONY: all install tiles parts gmid figures signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -74,6 +74,24 @@ $(foreach ring,$(RINGS),build/$(ring).gds): build/ring_%.gds: build/$$(word 2,$$
 	$(PYTHON) -m adaptivetiles ring --kind $(word 1,$(ring_$*)) \
 	    --around build/$(word 2,$(ring_$*)) -o build/ring_$*
 
+# ------------------------------------------------------------------------------
+# Sub-blocks of ldo_fvf
+# ------------------------------------------------------------------------------
+
+PARTS := fvf fvf_dnw_psub detector
+
+parts: $(foreach part,$(PARTS),build/$(part).gds)
+
+build/fvf.gds build/detector.gds: build/%.gds: $(SOURCES) $(wildcard adaptivetiles/blocks/ldo_fvf/*.py) | install
+	$(PYTHON) -m adaptivetiles block $* -o build/$*
+
+build/fvf_dnw_psub.gds: build/fvf.gds
+	$(PYTHON) -m adaptivetiles ring --kind psub+dnw --around build/fvf
+
+# ------------------------------------------------------------------------------
+# gm/ID tables and pictures
+# ------------------------------------------------------------------------------
+
 # gm/ID tables of the kit devices, cached in build/gmid by input hash
 gmid: install
 	$(PYTHON) -m adaptivetiles gmid build
@@ -86,8 +104,9 @@ figures: build/eapair.gds
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-signoff: tiles
+signoff: tiles parts
 	signoff run signoff/tiles.toml
+	signoff run signoff/ldo_parts.toml
 
 test: install
 	$(PYTHON) -m pytest -q

@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from . import gmid, pdk, plan as planfile, resistors
+from . import block as blocks, gmid, pdk, plan as planfile, resistors
 from .plan import PlanError
 from .primitives import Tile, Unit, array, cap_array, mirror, pair, ring, ring_kinds
 
@@ -78,7 +78,11 @@ def _parser():
     arr.add_argument("--ports", nargs="+", help="port order (default: every net)")
     arr.add_argument("-o", "--output", required=True)
 
-    wrap = commands.add_parser("ring", help="wrap a tile in rings")
+    sub = commands.add_parser("block", help="build a block of the LDO from its tiles")
+    sub.add_argument("name", help="fvf or detector")
+    sub.add_argument("-o", "--output", required=True)
+
+    wrap = commands.add_parser("ring", help="wrap a tile or block in rings")
     wrap.add_argument("--kind", required=True, help="psub, nwell, dnw, or several joined by '+'")
     wrap.add_argument("--around", required=True, help="the tile, as PREFIX or PREFIX.plan")
     wrap.add_argument("-o", "--output", help="output prefix (default: beside the input)")
@@ -151,6 +155,13 @@ def _tile(args):
                  dummy_rows=args.dummy_rows, ports=args.ports, name=name)
 
 
+def _read(path):
+    """A tile or a block, by what the plan file holds."""
+    if blocks.is_block(path):
+        return blocks.read(path)
+    return Tile(planfile.read(path))
+
+
 def _gmid(args):
     if args.action == "build":
         print(gmid.build(args.folder, args.workers))
@@ -173,20 +184,30 @@ def run(argv):
         tile = _tile(args)
         tile.write(args.output)
         print(f"{args.output}.plan {args.output}.gds {args.output}.spice")
+    elif args.command == "block":
+        from .blocks.ldo_fvf import subblocks
+        made = subblocks.build(args.name, _name(args.output))
+        made.write(args.output)
+        print(f"{args.output}.plan {args.output}.gds {args.output}.spice")
     elif args.command == "ring":
         kinds = ring_kinds(args.kind)
         prefix = args.around[:-5] if args.around.endswith(".plan") else args.around
         output = args.output or f"{prefix}_{'_'.join(kinds)}"
-        inner = Tile(planfile.read(prefix + ".plan"))
-        tile = ring(inner, args.kind, name=_name(output))
-        tile.write(output)
+        inner = _read(prefix + ".plan")
+        if isinstance(inner, blocks.Block):
+            made = blocks.ring(inner, args.kind, name=_name(output))
+        else:
+            made = ring(inner, args.kind, name=_name(output))
+        made.write(output)
         print(f"{output}.plan {output}.gds {output}.spice")
     elif args.command == "gmid":
         _gmid(args)
     elif args.command == "netlist":
-        sys.stdout.write(Tile(planfile.read(args.plan)).spice())
+        sys.stdout.write(_read(args.plan).spice())
     elif args.command == "gds":
-        print(Tile(planfile.read(args.plan)).gds(args.output))
+        print(_read(args.plan).gds(args.output))
+    else:
+        raise Usage(f"unknown command '{args.command}'")
     return 0
 
 

@@ -567,6 +567,38 @@ def rearrange(plan):
     plan.risers = list(dict.fromkeys(shared))
 
 
+def into_well(plan, well):
+    """Put every substrate device and substrate ring of a plan into the p-well `well`."""
+    substrate = {dev.b for dev in plan.devices if _polarity(dev) == "n"}
+    substrate |= {r.net for r in plan.rings if r.kind == "psub"}
+    for dev in plan.devices:
+        if _polarity(dev) != "n":
+            continue
+        dev.b = well
+        if dev.dummy:
+            dev.d = dev.s = well
+            dev.g = well if dev.g else ""
+    for existing in plan.rings:
+        if existing.kind == "psub" and existing.net in substrate:
+            existing.net = well
+    used = {dev.net(t) for dev in plan.devices for t in TERMINALS}
+    used |= {net for r in plan.rings for net in (r.net, r.well) if net}
+    plan.ports = [port for port in plan.ports if port in used]
+    if well in used and well not in plan.ports:
+        plan.ports.append(well)
+    rearrange(plan)
+    plan.labels = {port: port for port in plan.ports
+                   if any(port in row.tracks for row in plan.rows)}
+
+
+def substrate_nets(plan):
+    return {dev.b for dev in plan.devices if _polarity(dev) == "n"}
+
+
+def well_nets(plan):
+    return {dev.b for dev in plan.devices if _polarity(dev) == "p"}
+
+
 def ring(tile, kind, name=None):
     """The tile wrapped in rings, innermost first: dnw, then nwell, then psub.
 
@@ -594,17 +626,7 @@ def ring(tile, kind, name=None):
                                 f"it, so they need one net, not {', '.join(sorted(wells))}")
             net = wells.pop() if wells else _fresh("VDNW", taken)
             well = _fresh("VPW", taken)
-            for dev in nfets:
-                dev.b = well
-                if dev.dummy:
-                    dev.d = dev.s = well
-                    dev.g = well if dev.g else ""
-            for existing in plan.rings:
-                if existing.kind == "psub" and existing.net in substrate:
-                    existing.net = well
-            plan.ports = [port for port in plan.ports
-                          if port in {d.net(t) for d in plan.devices for t in TERMINALS}
-                          or any(port in (r.net, r.well) for r in plan.rings)]
+            into_well(plan, well)
             plan.rings.append(Ring("dnw", net, well))
             new = [net, well]
             inside_dnw = True

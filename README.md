@@ -15,7 +15,7 @@ Each installs the Python packages into `build/venv` first.
 
 | Command | Effect |
 |---|---|
-| `make signoff` | builds every tile from source and runs `signoff run signoff/tiles.toml` |
+| `make signoff` | builds every tile and sub-block from source and runs `signoff run` on `signoff/tiles.toml` and `signoff/ldo_parts.toml` |
 | `make test` | runs the pytest suite |
 
 `.ci/run` runs both, installs any missing Debian package (`make`, `patch`,
@@ -137,7 +137,26 @@ and `ring_array`) are signed off in DRC, LVS and PEX only, with no bench, to
 hold the drawing at the corners of its range. `doc/primitives.rst` lists
 them with the arguments that build them.
 
-## 5. gm/ID tables
+## 5. Sub-blocks of ldo_fvf
+
+A block is a stack of tiles whose ports are joined in a routing channel on its
+left: each tile pin is brought down to met2 and run to a met3 column of its
+net, and the block's ports are met3 pins on those columns. Its plan lists the
+instances with the nets bound to their ports, and each instance's tile plan is
+written beside it. `netlist`, `gds` and `ring` take block plans as they take
+tile plans. The block netlist defines every tile as a subcircuit.
+
+    adaptivetiles block fvf -o build/fvf
+    adaptivetiles ring --kind psub+dnw --around build/fvf
+    adaptivetiles block detector -o build/detector
+
+`fvf` is the FVF filter of the LDO (MN1, MN2, MP1 and a 94-unit Ccap of about
+5 pF) and `detector` its current comparator with the boost logic. `make parts`
+builds both and the ringed `fvf_dnw_psub`, and `signoff/ldo_parts.toml` signs
+them off at the seven corners of the LDO. Their sizes and the reasons for them
+are in `adaptivetiles/blocks/ldo_fvf/subblocks.py` and `doc/ldo_sizing.rst`.
+
+## 6. gm/ID tables
 
 `make gmid` (or `adaptivetiles gmid build`) sweeps `nfet_01v8`, `pfet_01v8`,
 `nfet_01v8_lvt` and `pfet_01v8_lvt` with 5 um fingers at five lengths each,
@@ -157,7 +176,7 @@ kit's models are binned in finger width. A length, VDS, VGS or gm/ID outside
 the sweep is an error, not an extrapolation. In Python the same look-ups are
 `gmid.load().point(...)` and `.width_for(...)`.
 
-## 6. Open items
+## 7. Open items
 
 `signoff/pending` is the one list of open items, and CI prints it. The review
 findings of the plan and the cases that cover them are kept in
