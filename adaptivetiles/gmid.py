@@ -47,8 +47,8 @@ def grid(start, stop, step):
 # ------------------------------------------------------------------------------
 
 
-def corners(path=LIMITS):
-    """(name, process, temp) of every corner of the block's locked limits."""
+def corner_table(path=LIMITS):
+    """Every corner of the block's locked limits, as dicts of name, process, vdd, temp, res, cap."""
     try:
         with open(path, "rb") as stream:
             data = tomllib.load(stream)
@@ -59,12 +59,20 @@ def corners(path=LIMITS):
     found = []
     for entry in data.get("corner", []):
         try:
-            found.append((str(entry["name"]), str(entry["process"]), float(entry["temp"])))
+            found.append({"name": str(entry["name"]), "process": str(entry["process"]),
+                          "vdd": float(entry["vdd"]), "temp": float(entry["temp"]),
+                          "res": str(entry.get("res", "nominal")),
+                          "cap": str(entry.get("cap", "nominal"))})
         except (KeyError, TypeError, ValueError):
-            raise GmidError(f"{path}: a corner lacks its name, process or temp") from None
+            raise GmidError(f"{path}: a corner lacks its name, process, vdd or temp") from None
     if not found:
         raise GmidError(f"{path}: no corner")
     return found
+
+
+def corners(path=LIMITS):
+    """(name, process, temp) of every corner of the block's locked limits."""
+    return [(c["name"], c["process"], c["temp"]) for c in corner_table(path)]
 
 
 # ------------------------------------------------------------------------------

@@ -38,7 +38,7 @@ in the following table.
      - high
      - The 100 uA to 5 mA step slews VOUT at 4.9 mV/us, which drives only 4.9 nA through a 1 pF Ccap against 5 to 20 nA of FVF bias. MN2 never cuts off and node C moves by 10 to 130 mV. An inverter whose threshold follows VIN and the corner then either never trips or stays tripped at rest, drawing 10 to 30 uA against the specification's 1.5 uA Iq.
      - Ccap of 3 to 5 pF and MP1 at 2 to 3 nA, so that Ccap carries at least twice the MP1 current at 1.4 mV/us at ``ff_hot``. The detector is a current comparator on node C whose threshold follows the FVF bias.
-     - In part. The sizing report ``doc/ldo_sizing.rst`` (run of ``python -m adaptivetiles.blocks.ldo_fvf.sizing`` on the gm/ID tables) finds that the budget does not close at ``ff_hot``: 80 units of ``cap_ccap`` give 3.64 pF there, which drives 5.09 nA at 1.4 mV/us against 5.62 nA for twice MP1. It is listed as ``misses:detector_trip_slope``. The detector trip cases of the FVF study (trip at 1 and 4.9 mV/us, no trip at DC or on the line step, every corner and both VIN ends) come at build step 5 under ``adaptivetiles:fvf:trip``. The ``ldo_fvf:spec:iq`` and ``ldo_fvf:spec:undershoot`` rows follow from step 6.
+     - In part. The sizing report ``doc/ldo_sizing.rst`` (run of ``python -m adaptivetiles.blocks.ldo_fvf.sizing`` on the gm/ID tables) closes the budget with the 94 units of Ccap in ``fvf``: 5.99 nA at 1.4 mV/us against 5.62 nA for twice MP1 at ``ff_hot``. The trip cases of ``studies/detector`` (``trip.py`` at every corner and both VIN ends) hold the flat SENSE and the line step off, trip at 1 mV/us on the schematic, and miss the 5 us limit at 4.9 mV/us everywhere (``misses:detector_trip_4p9``). The ``ldo_fvf:spec:iq`` and ``ldo_fvf:spec:undershoot`` rows follow from step 6.
    * - R2
      - high
      - A tail of 0.5 to 1% of the load gives the amplifier 0.5 to 1 uA at 100 uA of load, enough to move the pass gate within 6 to 12 us. The undershoot stays near 30 to 60 mV without any boost, and the faults that shrink the boost mirror or open Ccap pass the row uncaught.
@@ -107,7 +107,7 @@ following table.
      - high
      - Mismatch can leave the boost on for good. At rest the MN2 copy of the comparator sinks the MP1 current against a pfet source of half that current. In weak inversion this 2:1 margin is n·VT·ln 2, about 18 mV of threshold error at -40 C (VT 20.1 mV, n about 1.3). With 7 mV rms of combined nfet and pfet pair mismatch that is 2.6 sigma, and about 0.5% of parts cross it. The comparator is then asserted at DC and the boost draws 10 to 30 uA against the specification's 1.5 uA Iq. The ``iq`` row and the detector study run without mismatch, and the only mismatch rows measure VOUT error, which stays within limits with the boost on.
      - When the parts are built, the detector DC case and the ``iq`` testbench run with mismatch samples at every corner. The comparator must stay off and Iq must stay below 1.5 uA at 3 sigma.
-     - Not built yet. Listed as ``misses:detector_dc_mismatch``, covered at build step 5 (detector study) and step 8 (``iq`` with mismatch).
+     - In part. The row ``rest_margin`` of ``signoff/ldo_parts.toml`` holds ln(sink over source) above 0 at 3 sigma over 30 samples at every corner, with the comparator output held at half of VIN (``benches/rest.sp``, worst mean minus 3 sigma 0.61 at ``ss_cold`` and ``ss_hot``). The ``iq`` testbench with samples comes at step 6, so ``misses:detector_dc_mismatch`` stays for that half.
    * - S2
      - high
      - Settling is judged against a final VOUT that may not have settled. The ``loadstep`` run ends about 60 us after the edge. An 80 mV dip whose bottom falls about 20 us after the edge and recovers with a 100 us time constant is still 54 mV low at 60 us (1.146 V). The 3% band around 1.146 V (1.112 V to 1.180 V) is entered about 4 us after the edge on the way down and the dip never leaves it, so the testbench reports about 4 us. Against 1.2 V the true settling is about 100 us, twice the specification's 50 us. With the recovery counted from the edge instead, VOUT at 60 us is 44 mV low and the true settling about 80 us, which still fails.
@@ -117,9 +117,51 @@ following table.
      - high
      - The sub-nA output current of the comparator can use up the undershoot time. Once MN2 cuts off, only the pfet source (half the MP1 current, 1 nA typical and below 0.8 nA at ``ss_cold`` with a PTAT bias) charges the comparator output. 20 fF of gate, drain and wiring capacitance takes 20 us to reach 0.8 V, and at 4.9 mV/us VOUT is then about 100 mV low before the boost starts. The schematic without wiring capacitance can pass, and the failure appears only after layout.
      - The MN2 copy and the pfet source of the comparator are scaled up together by about ten, keeping their ratio. The detector study gets a trip-delay limit at ``ss_cold`` with estimated wiring capacitance on the comparator output.
-     - Not built yet. Listed as ``misses:detector_trip_delay``, covered at build step 5 (detector trip cases).
+     - Run, and failing. The sink and source are copies of twenty MN2 and ten MP1 fingers, and the trip cases of ``studies/detector`` load the comparator output with its estimated wiring (89.5 fF from the extraction and a 50 um route). At 4.9 mV/us the boost asserts after 11.7 us at ``ss_cold`` against the 5 us limit written before the run, at every corner (``misses:detector_trip_4p9``).
 
-3. Upkeep of the table
+3. Review of the gate driver and detector changes
+=================================================
+
+A review of the plan's changes for scheme C, the boost path, the detector
+rest margin and the settling definition found five more cases. They are
+listed in the following table with what covers each today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 38 28 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - State
+   * - C1
+     - critical
+     - A source follower loses a VGS at one end of the swing. At ``ff_hot`` with no load an nfet follower leaves the gate at 1.23 V, and at ``ss_cold`` with 5 mA a pfet follower cannot pull the gate below 0.56 V.
+     - The gate driver is a unity-gain buffer with common-source output devices in a local loop.
+     - Not built yet. The driver comes with the ``ea`` sub-block at build step 6 (``adaptivetiles:cli:block``) and the loop study (``adaptivetiles:study:loop``).
+   * - C2
+     - high
+     - Fractions of the load current sized at 5 mA give 25 to 35 deg at 300 uA and 1 mA, and a live adaptive sink forms a positive local loop of gain 0.42 at 1 mA.
+     - Fractions sized over the whole load range, the tap pole cancelled, every local loop's gain recorded.
+     - Not built yet. The loop study at step 6 (``adaptivetiles:study:loop``).
+   * - C3
+     - high
+     - With T of 2.3 at 100 kHz and the gate following half of VIN, PSRR at 100 kHz and 5 mA is 37.5 dB against 40 dB.
+     - abs(T) of at least 5 at 100 kHz, or a driver whose gain from VIN to the gate is at least 0.95.
+     - In part. ``doc/ldo_sizing.rst`` section 5 needs abs(1+T) of 2.37 with the gate at half of VIN and 0.53 at a gain of 0.95 (``misses:psrr_half_vin_margin``). The loop study follows at step 6.
+   * - C4
+     - high
+     - Boost current in one driver branch pulls the gate to VSS with FAST high, and at power-up node C starts at 0 V, so the comparator holds the boost on while VOUT rises.
+     - Boost into the OTA tail and equally into both driver branches; the ``loop`` deck fails unless VOUT regulates; the detector is held off until the bias is ready.
+     - In part. The ``detector`` block has the READY input (BOOST = SNK and READY, or FAST). The ready signal of ``bias``, the ``loop`` deck and the start-up testbench come at step 6.
+   * - C5
+     - moderate
+     - A part with 19.5 mV of comparator mismatch at -40 C rests at a margin of 0.95, so the boost stays on, and no row runs ``iq`` or the rest margin with samples.
+     - The rest margin as ln of the current ratio in a sampled row at 3 sigma; ``iq`` in a sampled row where every sample holds.
+     - In part. The row ``rest_margin`` of ``signoff/ldo_parts.toml`` (30 samples, 3 sigma, every corner) passes with 7.1 to 9.2 sigma of margin. The sampled ``iq`` row comes at step 6.
+
+4. Upkeep of the table
 ======================
 
 A row changes when the test or run that covers it lands, and its last column

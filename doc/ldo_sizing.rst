@@ -13,9 +13,9 @@ The sizing of ``ldo_fvf`` fixes the pass device and checks the budgets of
 *adaptivetiles architecture*, section 4.3, against the gm/ID tables of the
 kit devices at the seven locked corners. The pass device is a ``pfet_01v8``
 of L 0.5 um and W 525 um, drawn as 105 fingers of 5 um (the finger width of
-the sweep). The input pair is ``eapair_lvt``. Five of the six budgets close at
-their worst corner. The detector trip at 1.4 mV/us does not close at
-``ff_hot`` with the 80 units of ``cap_ccap`` and 2 nA of MP1 (section 6).
+the sweep). The input pair is ``eapair_lvt``. Every budget closes at
+their worst corner. The detector trip at 1.4 mV/us closes at ``ff_hot`` by
+6.6% with the 94 units of Ccap in ``fvf`` and 2 nA of MP1 (section 6).
 
 The budgets are listed in the following table.
 
@@ -25,8 +25,8 @@ Budget                       Corner      Figure                   Limit         
 pass width, 5 mA at 0.4 V    ss_cold     523.2 um (525 drawn)     at most 1000 um   closes
 pass current at swing limit  ff_hot      0.013 nA                 below 176.5 nA    closes
 input pair headroom          ss_cold     0.584 V                  at least 0.2 V    closes
-detector trip, 1.4 mV/us     ff_hot      5.09 nA against 5.62 nA  ratio 1           does not
-detector trip, 4.9 mV/us     ff_hot      17.83 nA against 5.62    ratio 1           closes
+detector trip, 1.4 mV/us     ff_hot      5.99 nA against 5.62 nA  ratio 1           closes
+detector trip, 4.9 mV/us     ff_hot      20.95 nA against 5.62    ratio 1           closes
 PSRR at 100 kHz, 5 mA        ff_cold     abs(1+T) of 2.37 needed  2.51 available    closes
 quiescent current            ff_hot      0.872 uA                 at most 1.5 uA    closes
 ===========================  ==========  =======================  ================  ===========
@@ -61,7 +61,7 @@ gate swing limit                        0.1 V and 0.15 V from either rail     ar
 divider R (tt, ss, ff corners)          4.00, 4.60, 3.40 MOhm                 ``doc/res_divider.rst``, section 5
 MIM density, dw (nominal, high, low)    2.0, 2.23, 1.78 fF/um2; 0.15,         ``doc/cap_ratio.rst``, section 3.1
                                         0.245, 0.055 um
-Ccap                                    ``cap_ccap``, 80 units of 5 um,       ``doc/primitives.rst``
+Ccap                                    ``fvf``, 94 units of 5 um,            ``subblocks.py`` of ``ldo_fvf``
                                         wiring left out
 MP1                                     2 nA at ``tt``, the low end of 2 to   architecture, section 4.2
                                         3 nA
@@ -194,37 +194,32 @@ corner.
 ================
 
 The slope of VOUT drives a current of Ccap times the slope into node B, and
-the detector trips once this exceeds twice the MP1 current (R1). The ratio of
-the two at every corner is listed in the following table (run A,
-``detector_trip.per_corner`` and ``detector_trip.slope_1p4.per_corner``).
+the detector trips once this exceeds twice the MP1 current (R1). Ccap is the
+94 units of the ``fvf`` block. The ratio of the two at every corner is listed
+in the following table (run A, ``detector_trip.slope_1p4.per_corner`` and
+``detector_trip.slope_4p9.per_corner``).
 
 =======  ========  ========  ===============  ===============
 Corner   Ccap, pF  MP1, nA   1.4 mV/us        4.9 mV/us
 =======  ========  ========  ===============  ===============
-tt       4.244     2.00      1.485            5.198
-ss_cold  4.908     1.35      2.543            8.901
-ss_hot   4.908     2.08      1.655            5.794
-ff_cold  3.639     1.83      1.394            4.878
-ff_hot   3.639     2.81      0.907            3.175
-sf       4.244     2.00      1.485            5.198
-fs       4.244     2.00      1.485            5.198
+tt       4.986     2.00      1.745            6.108
+ss_cold  5.767     1.35      2.988            10.46
+ss_hot   5.767     2.08      1.945            6.808
+ff_cold  4.276     1.83      1.637            5.731
+ff_hot   4.276     2.81      1.066            3.731
+sf       4.986     2.00      1.745            6.108
+fs       4.986     2.00      1.745            6.108
 =======  ========  ========  ===============  ===============
 
-At 4.9 mV/us, the slope of the locked load step, the budget closes at every
-corner with at least 3.2 times the current. At 1.4 mV/us it does not close
-at ``ff_hot``, where Ccap drives 5.09 nA against the 5.62 nA of twice MP1,
-so the detector trips there only above 1.54 mV/us. A hand calculation with
-the architecture's spread of 1.35 gives 5.40 nA, which does not close
-either. The budget closes at every corner with one of the following changes
-(run A):
-
-- Ccap of 89 units of 5 um (``detector_trip.units_needed``);
-- MP1 of at most 1.81 nA at ``tt`` (``detector_trip.mp1_max_na``).
-
-The ratio scales with the slope, so the trip case of the FVF study at
-1 mV/us stands at 0.648 at ``ff_hot``. By the same scaling it needs 124 units
-or MP1 of at most 1.30 nA at ``tt``. The trip at 4.9 mV/us, which the
-undershoot row needs, is not at risk.
+At 1.4 mV/us the budget closes at every corner, by 6.6% at ``ff_hot``, where
+Ccap drives 5.99 nA against the 5.62 nA of twice MP1. A first sizing with
+the 80 units of ``cap_ccap`` (4.24 pF nominal) gave 5.09 nA there and did
+not close, which set the 89 units that run A still reports as the least
+(``detector_trip.units_needed``). MP1 may rise to 2.13 nA at ``tt`` before the
+budget fails (``detector_trip.mp1_max_na``). At 4.9 mV/us, the slope of the
+locked load step, the budget closes with at least 3.7 times the current.
+This budget is a static condition only. How fast the detector then trips is
+measured by the trip cases of ``studies/detector``.
 
 7. Quiescent current
 ====================

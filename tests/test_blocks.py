@@ -24,7 +24,8 @@ def subckts(spice):
 
 
 @pytest.mark.parametrize("name, cells", [("fvf", ["fvf_mos", "fvf_ccap", "fvf"]),
-                                         ("detector", ["detector_mos", "detector"])])
+                                         ("detector", ["detector_mos", "detector_vbp",
+                                                       "detector"])])
 def test_block_netlist_defines_every_cell(name, cells):
     spice = subblocks.build(name).spice()
     assert subckts(spice) == cells
@@ -37,7 +38,7 @@ def test_block_netlist_defines_every_cell(name, cells):
 
 def test_fvf_devices_and_nets():
     spice = subblocks.build("fvf").spice()
-    assert "XA_0 C VBN B VSS sky130_fd_pr__nfet_01v8 w=1 l=1" in spice      # MN1
+    assert "XA_0 C VBN B VSS sky130_fd_pr__nfet_01v8 w=4 l=1" in spice      # MN1
     assert "XB_0 B C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1" in spice      # MN2
     assert spice.count("C VBP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4") == 2  # MP1
     assert spice.count("TOP BOT sky130_fd_pr__cap_mim_m3_1 w=5 l=5") == 94

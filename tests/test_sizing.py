@@ -148,13 +148,13 @@ def test_headroom_limit(scale, verdict):
 @pytest.mark.parametrize("scale, verdict", [(0.999, True), (1.001, False)])
 def test_trip_limit(scale, verdict):
     ff_hot = corner(vin=1.95, temp=85, res="low", cap="low")
-    ccap = 80 * 1.78e-15 * 5.055 ** 2
+    ccap = 94 * 1.78e-15 * 5.055 ** 2
     spread = (85 + 273.15) / (27 + 273.15) * 4.0 / 3.4
     edge = ccap * 1.4e3 / (2 * spread)
     figures = sizing.detector_trip({"ff_hot": ff_hot}, mp1=edge * scale,
                                    slopes={"slope_1p4": 1.4e3})
     assert figures["pass"] is verdict
-    assert figures["slope_1p4"]["ccap_pf"] == pytest.approx(3.6385, abs=1e-3)
+    assert figures["slope_1p4"]["ccap_pf"] == pytest.approx(4.2755, abs=1e-3)
     assert figures["mp1_max_na"] == pytest.approx(edge * 1e9)
 
 

@@ -5,9 +5,9 @@
 import argparse
 import math
 import sys
-import tomllib
 
 from ... import gmid
+from . import subblocks
 
 VOUT = 1.2                   # V
 VREF = 0.6                   # V
@@ -34,7 +34,7 @@ TAIL_HEADROOM = 0.2          # V
 # divider and Ccap by corner kind
 DIVIDER = {"nominal": 4.00e6, "high": 4.60e6, "low": 3.40e6}                   # Ohm
 MIM = {"nominal": (2.0, 0.15), "high": (2.23, 0.245), "low": (1.78, 0.055)}    # fF/um2, um
-CCAP_UNITS = 80
+CCAP_UNITS = subblocks.FVF["ccap_units"]
 CCAP_SIDE = 5.0              # um
 
 # detector
@@ -66,21 +66,13 @@ class SizingError(gmid.GmidError):
 def conditions(path=gmid.LIMITS):
     """{corner: {vin, temp, res, cap}} of the block's locked limits."""
     try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read the corners ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not a limits file ({error})") from None
-
+        table = gmid.corner_table(path)
+    except gmid.GmidError as error:
+        raise SizingError(str(error)) from None
     found = {}
-    for entry in data.get("corner", []):
-        try:
-            name = str(entry["name"])
-            vin, temp = float(entry["vdd"]), float(entry["temp"])
-        except (KeyError, TypeError, ValueError):
-            raise SizingError(f"{path}: a corner lacks its name, vdd or temp") from None
-        res, cap = entry.get("res", "nominal"), entry.get("cap", "nominal")
+    for entry in table:
+        name, vin, temp = entry["name"], entry["vdd"], entry["temp"]
+        res, cap = entry["res"], entry["cap"]
         if res not in DIVIDER or cap not in MIM:
             raise SizingError(f"{path}: corner '{name}' has res '{res}' or cap '{cap}', "
                               f"not one of {', '.join(DIVIDER)}")
@@ -88,8 +80,6 @@ def conditions(path=gmid.LIMITS):
             raise SizingError(f"{path}: corner '{name}' has vdd {vin:g} V or temp {temp:g} C "
                               f"out of range")
         found[name] = {"vin": vin, "temp": temp, "res": res, "cap": cap}
-    if not found:
-        raise SizingError(f"{path}: no corner")
     return found
 
 

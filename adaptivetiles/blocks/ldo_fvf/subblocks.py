@@ -10,27 +10,33 @@ from ...primitives import Unit, array, cap_array
 # Sizes
 # ------------------------------------------------------------------------------
 # MP1 carries 2 nA at tt from the bias mirror (gate VBP). MN1 and MN2 run in
-# weak inversion at that current, so their width sets little but their length
-# keeps leakage and node capacitance low. Ccap of 94 units (4.99 pF nominal,
+# weak inversion at that current. MN1 is four times wider than MN2 so that
+# node B rests 74 to 121 mV above VSS (studies/fvf, run C): with MN1 as wide
+# as MN2, B sat at 2 VT and could not fall far enough to pull C down. Ccap of 94 units (4.99 pF nominal,
 # 4.27 pF at the low corner) drives 5.98 nA at 1.4 mV/us at ff_hot, above twice
 # MP1 with the bias spread of 1.40 (5.62 nA), from doc/ldo_sizing.rst.
 
 FVF = {
-    "mn":       ("nfet_01v8", 1.0, 1.0),     # MN1, MN2: kind, finger W, L (um)
-    "mp1":      ("pfet_01v8", 1.0, 4.0),     # MP1
+    "mn1":      ("nfet_01v8", 4.0, 1.0),     # MN1: kind, W, L (um)
+    "mn2":      ("nfet_01v8", 1.0, 1.0),     # MN2
+    "mp1":      ("pfet_01v8", 1.0, 4.0),     # MP1, per finger
     "mp1_fingers": 2,
     "ccap_units": 94,
     "ccap_side": 5.0,
 }
 
-# The comparator copies MN2 and the MP1 source ten times and five times, so
-# it sinks twice what it sources at rest (ln 2 of margin) and its output moves
-# with 10 nA, not 1 nA.
+# The comparator copies MN2 (one finger) twenty times and MP1 (two fingers)
+# ten times, so it sinks twice what it sources at rest (ln 2 of margin) and
+# its output moves with 20 nA. Every finger keeps the W and L of the device it
+# copies, because the kit's models are binned in width and a wider finger does
+# not track. The trip at 4.9 mV/us still takes 11.7 us at ss_cold and 1.95 V
+# against 5 us (studies/detector/README.rst).
 DETECTOR = {
     "sink":     ("nfet_01v8", 1.0, 1.0, 20),   # MN2 copy: kind, W, L, fingers
-    "source":   ("pfet_01v8", 1.0, 4.0, 10),   # MP1 copy
+    "source":   ("pfet_01v8", 1.0, 4.0, 20),   # MP1 copy
     "logic_n":  ("nfet_01v8", 0.42, 0.5),
     "logic_p":  ("pfet_01v8", 0.42, 0.5),
+    "vbp_cap_units": 19,                       # 1.0 pF from VIN to VBP
 }
 
 
@@ -45,14 +51,12 @@ def fvf(name="fvf"):
     Ccap's bottom plate, with its substrate capacitance, is on SENSE, which
     VOUT holds; its top plate is on B.
     """
-    kind, w, l = FVF["mn"]
-    pkind, pw, pl = FVF["mp1"]
     units = {
-        "A": Unit(kind, w, l, "C", "VBN", "B", "VSS"),         # MN1
-        "B": Unit(kind, w, l, "B", "C", "VSS", "VSS"),         # MN2
-        "C": Unit(pkind, pw, pl, "C", "VBP", "VIN", "VIN"),    # MP1
+        "A": Unit(*FVF["mn1"], "C", "VBN", "B", "VSS"),        # MN1
+        "B": Unit(*FVF["mn2"], "B", "C", "VSS", "VSS"),        # MN2
+        "C": Unit(*FVF["mp1"], "C", "VBP", "VIN", "VIN"),      # MP1
     }
-    mos = array(units, "AB/" + "C" * FVF["mp1_fingers"], dummies=1,
+    mos = array(units, "A/B/" + "C" * FVF["mp1_fingers"], dummies=1,
                 ports=["C", "B", "VBN", "VBP", "VIN", "VSS"], name=f"{name}_mos")
     cap = cap_array(w=FVF["ccap_side"], l=FVF["ccap_side"], units=FVF["ccap_units"],
                     name=f"{name}_ccap")
@@ -94,10 +98,19 @@ def detector(name="detector"):
         "K": Unit(lkind, lw, ll, "BOOST", "X", "VIN", "VIN"),
         "L": Unit(lkind, lw, ll, "BOOST", "FB", "VIN", "VIN"),
     }
-    pattern = "A" * sn + "/CDGIJ/EFHKL/" + "B" * pn
+    # sink and source fold into rows of ten to keep the tracks, and so the
+    # comparator node's wiring capacitance, short
+    fold = 10
+    sink_rows = "/".join("A" * min(fold, sn - k) for k in range(0, sn, fold))
+    source_rows = "/".join("B" * min(fold, pn - k) for k in range(0, pn, fold))
+    pattern = f"{sink_rows}/CDGIJ/EFHKL/{source_rows}"
     ports = ["C", "VBP", "SNK", "SRC", "READY", "FAST", "BOOST", "VIN", "VSS"]
     mos = array(units, pattern, dummies=1, ports=ports, name=f"{name}_mos")
-    return Block(name=name, ports=ports, instances=[Instance("mos", mos, list(ports))])
+    # VBP rides on VIN through this capacitor, so a VIN step leaves the
+    # source's VSG alone instead of kicking the comparator.
+    hold = cap_array(w=5.0, l=5.0, units=DETECTOR["vbp_cap_units"], name=f"{name}_vbp")
+    return Block(name=name, ports=ports, instances=[Instance("mos", mos, list(ports)),
+                                                    Instance("vbp", hold, ["VBP", "VIN"])])
 
 
 SUBBLOCKS = {"fvf": fvf, "detector": detector}
