@@ -9,7 +9,7 @@ TILES   := tailmirror mirror_short mirror_wide mirror_three mirror_fine mirror_p
            res_divider res_high
 SOURCES := $(wildcard adaptivetiles/*.py) pyproject.toml
 
-.PHONY: all install tiles parts gmid figures signoff test clean
+.PHONY: all install tiles parts block gmid figures signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -88,6 +88,14 @@ build/fvf.gds build/detector.gds: build/%.gds: $(SOURCES) $(wildcard adaptivetil
 build/fvf_dnw_psub.gds: build/fvf.gds
 	$(PYTHON) -m adaptivetiles ring --kind psub+dnw --around build/fvf
 
+# the regulator and each of its sub-blocks, from source
+BLOCKS := bias ea tails pass divider comp ldo_fvf
+
+block: $(foreach part,$(BLOCKS),build/$(part).spice)
+
+$(foreach part,$(BLOCKS),build/$(part).spice): build/%.spice: $(SOURCES) $(wildcard adaptivetiles/blocks/ldo_fvf/*.py) | install
+	$(PYTHON) -m adaptivetiles block $* -o build/$*
+
 # ------------------------------------------------------------------------------
 # gm/ID tables and pictures
 # ------------------------------------------------------------------------------
@@ -104,9 +112,10 @@ figures: build/eapair.gds
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-signoff: tiles parts
+signoff: tiles parts block
 	signoff run signoff/tiles.toml
 	signoff run signoff/ldo_parts.toml
+	signoff run signoff/ldo_fvf.toml
 
 test: install
 	$(PYTHON) -m pytest -q

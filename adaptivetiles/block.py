@@ -4,6 +4,7 @@
 
 import copy
 import os
+import re
 import tomllib
 from dataclasses import dataclass, field
 
@@ -28,8 +29,12 @@ PIN_LAYERS = ("met1.pin", "met2.pin", "met3.pin", "met4.pin", "met5.pin")
 @dataclass
 class Instance:
     name: str
-    tile: object          # primitives.Tile
-    nets: list            # block net of each tile port, in the tile's port order
+    tile: object          # primitives.Tile or a Block
+    nets: list            # block net of each port, in the tile's or block's port order
+
+    @property
+    def ports(self):
+        return self.tile.ports if isinstance(self.tile, Block) else self.tile.plan.ports
 
 
 @dataclass
@@ -62,9 +67,9 @@ class Block:
         if len(set(cells)) != len(cells) or self.name in cells:
             raise PlanError(f"block '{self.name}' needs a distinct cell name for every instance")
         for inst in self.instances:
-            if len(inst.nets) != len(inst.tile.plan.ports):
+            if len(inst.nets) != len(inst.ports):
                 raise PlanError(f"instance {inst.name} of block '{self.name}' binds "
-                                f"{len(inst.nets)} nets to {len(inst.tile.plan.ports)} ports")
+                                f"{len(inst.nets)} nets to {len(inst.ports)} ports")
             for net in inst.nets:
                 primitives.check_net(net)
         nets = self.nets()
@@ -77,7 +82,13 @@ class Block:
     # views
     def spice(self):
         self.check()
-        parts = [inst.tile.spice() for inst in self.instances]
+        parts = []
+        for inst in self.instances:
+            text = inst.tile.spice()
+            # a cell that two sub-blocks share is defined once
+            for chunk in re.split(r"(?m)^(?=\* \S+ : written by )", text):
+                if chunk and chunk not in parts:
+                    parts.append(chunk)
         lines = [f"* {self.name} : written by adaptivetiles.block from its plan",
                  f".subckt {self.name} {' '.join(self.ports)}"]
         for inst in self.instances:
@@ -106,12 +117,22 @@ class Block:
                       f'well = "{ring.well}"', ""]
         return "\n".join(lines)
 
+    def plans(self, folder):
+        """Text of the plan of every instance, nested blocks included, by path."""
+        texts = {}
+        for inst in self.instances:
+            path = os.path.join(folder, f"{self.name}_{inst.name}.plan")
+            if isinstance(inst.tile, Block):
+                texts[path] = inst.tile.dumps()
+                texts.update(inst.tile.plans(folder))
+            else:
+                texts[path] = planfile.dumps(inst.tile.plan)
+        return texts
+
     def write(self, prefix):
         """PREFIX.plan with a plan for each instance beside it, PREFIX.gds and PREFIX.spice."""
         self.check()
-        folder = os.path.dirname(prefix)
-        texts = {os.path.join(folder, f"{self.name}_{inst.name}.plan"): planfile.dumps(inst.tile.plan)
-                 for inst in self.instances}
+        texts = self.plans(os.path.dirname(prefix))
         spice = self.spice()
         lay = self.layout()[0]
         for path, text in texts.items():
@@ -158,8 +179,9 @@ def read(path):
         name = planfile._require(entry, "name", str, at)
         sub = planfile._require(entry, "plan", str, at)
         nets = planfile._strings(entry, "nets", at)
-        instances.append(Instance(name, primitives.Tile(planfile.read(os.path.join(folder, sub))),
-                                  nets))
+        sub_path = os.path.join(folder, sub)
+        made = read(sub_path) if is_block(sub_path) else primitives.Tile(planfile.read(sub_path))
+        instances.append(Instance(name, made, nets))
     found = []
     for index, entry in enumerate(block.get("ring", [])):
         at = f"{path}: block.ring {index + 1}"
@@ -208,9 +230,14 @@ def _pins(tile_top):
 
 def _escape(top, metal, x, y):
     """Vias from a pin on `metal` down to met2 at (x, y)."""
-    half_v2, half_v3, half_v4 = R["via2"] // 2, R["via3"] // 2, R["via4"] // 2
-    if metal in ("met1", "li1"):
-        raise PlanError(f"a block cannot route a pin on {metal}")
+    half_v1, half_v2, half_v3, half_v4 = (R["via"] // 2, R["via2"] // 2, R["via3"] // 2,
+                                          R["via4"] // 2)
+    if metal == "li1":
+        raise PlanError("a block cannot route a pin on li1")
+    if metal == "met1":
+        box(top, "via", x - half_v1, y - half_v1, x + half_v1, y + half_v1)
+        box(top, "met2", x - 300, y - 300, x + 300, y + 300)
+        return
     if metal == "met5":
         box(top, "via4", x - half_v4, y - half_v4, x + half_v4, y + half_v4)
         pad = half_v4 + R["met4_via4_enc"]
@@ -233,8 +260,11 @@ def draw(block):
     y = 0
     reached = []
     for inst in block.instances:
-        tile_lay = inst.tile.layout()
-        tile_top = tile_lay.top_cell()
+        if isinstance(inst.tile, Block):
+            tile_lay, tile_top = inst.tile.layout()
+        else:
+            tile_lay = inst.tile.layout()
+            tile_top = tile_lay.top_cell()
         pins = _pins(tile_top)
         frame = tile_top.bbox()
         shift = kdb.Trans(-frame.left, y - frame.bottom)
@@ -243,7 +273,7 @@ def draw(block):
         for layer in strip:
             cell.shapes(layer).clear()
         top.insert(kdb.CellInstArray(cell.cell_index(), shift))
-        for port, net in zip(inst.tile.plan.ports, inst.nets):
+        for port, net in zip(inst.ports, inst.nets):
             if port not in pins:
                 raise PlanError(f"port {port} of {inst.tile.name} has no pin to route")
             metal, area = pins[port]
@@ -291,6 +321,8 @@ def draw(block):
 def ring(block, kind, name=None):
     """The block wrapped in rings, with the tiles inside taking the rings' nets."""
     kinds = primitives.ring_kinds(kind)
+    if any(isinstance(inst.tile, Block) for inst in block.instances):
+        raise PlanError(f"block '{block.name}' holds blocks; ring its tiles' blocks instead")
     result = copy.deepcopy(block)
     result.name = primitives.check_net(name) if name is not None else block.name
     inside_dnw = any(r.kind == "dnw" for r in result.rings)

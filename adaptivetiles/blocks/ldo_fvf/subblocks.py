@@ -116,7 +116,17 @@ def detector(name="detector"):
 SUBBLOCKS = {"fvf": fvf, "detector": detector}
 
 
+def registry():
+    """Every block and sub-block that 'adaptivetiles block' builds, by name."""
+    from . import bias, ldo
+    found = dict(SUBBLOCKS)
+    found.update({"bias": bias.bias, "ea": ldo.ea, "tails": ldo.tails, "pass": ldo.pass_device,
+                  "divider": ldo.divider, "comp": ldo.comp, "ldo_fvf": ldo.ldo_fvf})
+    return found
+
+
 def build(name, cell=None):
-    if name not in SUBBLOCKS:
-        raise PlanError(f"no block '{name}' (blocks: {', '.join(sorted(SUBBLOCKS))})")
-    return SUBBLOCKS[name](cell or name)
+    known = registry()
+    if name not in known:
+        raise PlanError(f"no block '{name}' (blocks: {', '.join(sorted(known))})")
+    return known[name](cell or name)

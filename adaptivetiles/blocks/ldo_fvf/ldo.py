@@ -1,0 +1,203 @@
+# ==============================================================================
+# ldo.py : ldo_fvf and its amplifier, tail, pass, divider and compensation
+# ==============================================================================
+
+from ...block import Block, Instance
+from ...plan import PlanError
+from ...primitives import Unit, array, cap_array, pair
+from ...resistors import res_string
+from . import subblocks
+
+PORTS = ["VIN", "VSS", "VREF", "VOUT", "SENSE", "FAST"]
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+# The pass device is 750 um of L 0.5 um, 150 fingers of 5 um. The sizing of
+# doc/ldo_sizing.rst asks 523 um with the gate at 0.15 V at ss_cold, but the
+# amplifier's sink leaves the gate at 0.17 V there with 4.5 mA, so the drawn
+# width adds the margin. The sense device of the same L carries 1/1500 of the
+# pass current. The amplifier runs on a 60 nA tail of
+# six 10 nA fingers at VTP; its loads are long nfets that stay in weak
+# inversion. The divider is 80 res_high_po segments of 50 kOhm tapped at 40.
+
+PASS = {"finger": 5.0, "length": 0.5, "fingers": 150, "rows": 5, "sense_w": 0.5}
+# The pair's offset is VOUT's error one to one, so its units are four times
+# eapair_lvt's area (sigma of 2.7 mV against 5.4 mV, doc/eapair.rst); the
+# loads are wide enough to stay in weak inversion with the load tail at 5 mA.
+EA = {"pair": (8.0, 1.0), "load": ("nfet_01v8", 8.0, 1.0), "mirror": ("pfet_01v8", 8.0, 1.0)}
+TAILS = {"fixed_fingers": 6, "unit": ("pfet_01v8", 1.0, 1.0),
+         "sense_mirror": ("nfet_01v8", 1.0, 1.0), "sense_pmirror": ("pfet_01v8", 1.0, 1.0),
+         "threshold_fingers": 10,                 # 100 nA of sense, about 105 uA of load
+         "boost_ref": ("pfet_01v8", 1.0, 0.5), "boost_fingers": 10,
+         "switch": ("nfet_01v8", 0.42, 0.5), "boost_r_segments": 12}
+DIVIDER = {"dev": "res_high_po", "w": 0.35, "l": 49.3, "segments": 80, "tap": 40}
+COMP = {"units": 38, "r_segments": 20}        # about 2 pF and 1 MOhm until the loop study
+SCHEMES = ("miller", "vin", "ff")
+
+
+# ------------------------------------------------------------------------------
+# Sub-blocks
+# ------------------------------------------------------------------------------
+
+
+def ea(name="ea"):
+    """Current-mirror OTA: eapair_lvt pair with VREF on A and FB on B.
+
+    A rising FB moves A's current up, which the pfet mirror sources into OUT,
+    and B's current down, which the nfet mirror sinks, so OUT rises and the
+    pass device closes.
+    """
+    inputs = pair(dev="pfet_01v8_lvt", w=EA["pair"][0], l=EA["pair"][1], centroid="ABBA/BAAB",
+                  name=f"{name}_pair")
+    lk, lw, ll = EA["load"]
+    mk, mw, ml = EA["mirror"]
+    units = {
+        "A": Unit(lk, lw, ll, "DA", "DA", "VSS", "VSS"),     # diode of A
+        "B": Unit(lk, lw, ll, "DB", "DB", "VSS", "VSS"),     # diode of B
+        "C": Unit(lk, lw, ll, "X", "DA", "VSS", "VSS"),      # A into the pfet mirror
+        "D": Unit(lk, lw, ll, "OUT", "DB", "VSS", "VSS"),    # B sinks from OUT
+        "E": Unit(mk, mw, ml, "X", "X", "VIN", "VIN"),       # pfet mirror diode
+        "F": Unit(mk, mw, ml, "OUT", "X", "VIN", "VIN"),     # A sources into OUT
+    }
+    loads = array(units, "CABD/EF", dummies=1, ports=["DA", "DB", "OUT", "VIN", "VSS"],
+                  name=f"{name}_loads")
+    ports = ["INP", "INN", "TAIL", "OUT", "VIN", "VSS"]
+    return Block(name=name, ports=ports, instances=[
+        Instance("pair", inputs, ["DA", "DB", "INP", "INN", "TAIL", "VIN"]),
+        Instance("loads", loads, ["DA", "DB", "OUT", "VIN", "VSS"])])
+
+
+def tails(name="tails"):
+    """Fixed tail, tail added above a load threshold, and the switched boost tail."""
+    uk, uw, ul = TAILS["unit"]
+    nk, nw, nl = TAILS["sense_mirror"]
+    pk, pw, pl = TAILS["sense_pmirror"]
+    bk, bw, bl = TAILS["boost_ref"]
+    sk, sw, sl = TAILS["switch"]
+    units = {
+        # fixed tail and the threshold source, 10 nA a finger at VTP
+        "A": Unit(uk, uw, ul, "TAIL", "VTP", "VIN", "VIN"),
+        "B": Unit(uk, uw, ul, "TH", "VTP", "VIN", "VIN"),
+        # threshold mirror: the sense current above the sink D reaches diode E
+        "C": Unit(nk, nw, nl, "TH", "TH", "VSS", "VSS"),
+        "D": Unit(nk, nw, nl, "ISNS", "TH", "VSS", "VSS"),
+        "E": Unit(nk, nw, nl, "ISNS", "ISNS", "VSS", "VSS"),
+        "F": Unit(nk, nw, nl, "LP", "ISNS", "VSS", "VSS"),
+        # load tail into the amplifier
+        "G": Unit(pk, pw, pl, "LP", "LP", "VIN", "VIN"),
+        "H": Unit(pk, pw, pl, "TAIL", "LP", "VIN", "VIN"),
+        # boost mirror, its reference switched by BOOST
+        "I": Unit(bk, bw, bl, "BG", "BG", "VIN", "VIN"),
+        "J": Unit(bk, bw, bl, "TAIL", "BG", "VIN", "VIN"),
+        "K": Unit(sk, sw, sl, "BR", "BOOST", "VSS", "VSS"),
+        # With the reference off, BG would float and leave the mirror output
+        # on; this device holds it at VIN until BOOST rises.
+        "L": Unit(bk, bw, bl, "BG", "BOOST", "VIN", "VIN"),
+    }
+    fixed = TAILS["fixed_fingers"]
+    pattern = ("A" * fixed + "B" + "/" + "C" + "D" * TAILS["threshold_fingers"] + "EF" + "/" + "GH"
+               + "/" + "LI" + "J" * TAILS["boost_fingers"] + "/" + "K")
+    devices = array(units, pattern, dummies=1,
+                    ports=["TAIL", "VTP", "ISNS", "BOOST", "BG", "BR", "VIN", "VSS"],
+                    name=f"{name}_mos")
+    # about 1 uA of boost reference from VIN through the diode, R and switch
+    # res_high_po: ngspice runs res_xhigh_po as a behavioural source, which let
+    # this high-impedance node settle at -65 V in one mismatch sample
+    resistor = res_string(dev="res_high_po", w=0.35, l=49.3, segments=TAILS["boost_r_segments"],
+                          dummies=1, name=f"{name}_rboost")
+    ports = ["TAIL", "VTP", "ISNS", "BOOST", "VIN", "VSS"]
+    return Block(name=name, ports=ports, instances=[
+        Instance("mos", devices, ["TAIL", "VTP", "ISNS", "BOOST", "BG", "BR", "VIN", "VSS"]),
+        Instance("rboost", resistor, ["BG", "BR", "VSS"])])
+
+
+def pass_device(name="pass"):
+    finger, length = PASS["finger"], PASS["length"]
+    per_row = PASS["fingers"] // PASS["rows"]
+    if per_row * PASS["rows"] != PASS["fingers"]:
+        raise PlanError("the pass fingers must split evenly into rows")
+    units = {
+        "A": Unit("pfet_01v8", finger, length, "VOUT", "GATE", "VIN", "VIN"),
+        "B": Unit("pfet_01v8", PASS["sense_w"], length, "ISNS", "GATE", "VIN", "VIN"),
+    }
+    rows = "/".join(["A" * per_row] * PASS["rows"] + ["B"])
+    return array(units, rows, dummies=1, ports=["GATE", "VOUT", "ISNS", "VIN"], name=name)
+
+
+def divider(name="divider"):
+    return res_string(dev=DIVIDER["dev"], w=DIVIDER["w"], l=DIVIDER["l"],
+                      segments=DIVIDER["segments"], taps=(DIVIDER["tap"],), pattern="ABBA",
+                      dummies=1, name=name)
+
+
+def comp(name="comp", scheme="miller"):
+    """Rc in series with Cc; miller from the gate to VOUT, vin to VIN, ff across the upper divider half."""
+    if scheme not in SCHEMES:
+        raise PlanError(f"compensation scheme '{scheme}' is not one of {', '.join(SCHEMES)}")
+    cap = cap_array(w=5.0, l=5.0, units=COMP["units"], name=f"{name}_cc")
+    resistor = res_string(dev="res_high_po", w=0.35, l=49.3, segments=COMP["r_segments"],
+                          dummies=1, name=f"{name}_rc")
+    return Block(name=name, ports=["A", "B", "VSS"], instances=[
+        Instance("rc", resistor, ["A", "M", "VSS"]),
+        Instance("cc", cap, ["M", "B"])])
+
+
+# ------------------------------------------------------------------------------
+# The regulator
+# ------------------------------------------------------------------------------
+
+
+def ldo_fvf(name="ldo_fvf", scheme="miller"):
+    from .bias import bias
+
+    ends = {"miller": ("GATE", "VOUT"), "vin": ("GATE", "VIN"), "ff": ("SENSE", "FB")}
+    if scheme not in ends:
+        raise PlanError(f"compensation scheme '{scheme}' is not one of {', '.join(ends)}")
+    first, second = ends[scheme]
+    return Block(name=name, ports=list(PORTS), instances=[
+        Instance("bias", bias(f"{name}_bias"), ["VBP", "VBN", "VTP", "READY", "VIN", "VSS"]),
+        Instance("ea", ea(f"{name}_ea"), ["VREF", "FB", "TAIL", "GATE", "VIN", "VSS"]),
+        Instance("tails", tails(f"{name}_tails"),
+                 ["TAIL", "VTP", "ISNS", "BOOST", "VIN", "VSS"]),
+        Instance("pass", pass_device(f"{name}_pass"), ["GATE", "VOUT", "ISNS", "VIN"]),
+        Instance("divider", divider(f"{name}_divider"), ["SENSE", "FB", "VSS", "VSS"]),
+        Instance("comp", comp(f"{name}_comp", scheme), [first, second, "VSS"]),
+        Instance("fvf", subblocks.fvf(f"{name}_fvf"), ["SENSE", "C", "VBN", "VBP", "VIN", "VSS"]),
+        Instance("detector", subblocks.detector(f"{name}_detector"),
+                 ["C", "VBP", "CMP", "CMP", "READY", "FAST", "BOOST", "VIN", "VSS"]),
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Branch currents
+# ------------------------------------------------------------------------------
+
+
+def branch_deck(block, library, corner="tt", vdd=1.8, temp=27):
+    """An operating-point deck of the block's sub-blocks, each fed from VIN
+    through its own 0 V source, printing every sub-block's supply current."""
+    lines = [f"* {block.name} branch currents at {corner}", f".lib {library} {corner}",
+             f".temp {temp:g}", f".include {block.name}.spice",
+             f"vin vin 0 {vdd:g}", "vss vss 0 0", "vref vref 0 0.6", "vfast fast 0 0",
+             "cout vout esr 1u", "resr esr vss 15m"]
+    outside = {"VIN": "vin", "VSS": "vss", "VREF": "vref", "VOUT": "vout", "SENSE": "vout",
+               "FAST": "fast"}
+    names = []
+    for inst in block.instances:
+        nets = []
+        for net in inst.nets:
+            if net == "VIN":
+                nets.append(f"vin_{inst.name}")
+            else:
+                nets.append(outside.get(net, f"n_{net.lower()}"))
+        if "VIN" in inst.nets:
+            lines.append(f"vamp_{inst.name} vin vin_{inst.name} 0")
+            names.append(inst.name)
+        lines.append(f"x{inst.name} {' '.join(nets)} {inst.tile.name}")
+    lines += [".control", "op"]
+    for name in names:
+        lines += [f"let branch = 1e9 * i(vamp_{name})", f'echo "{name}_na = $&branch"']
+    lines += ["let total = -1e9 * i(vin)", 'echo "total_na = $&total"',
+              'echo "vout_v = $&v(vout)"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"

@@ -15,7 +15,7 @@ Each installs the Python packages into `build/venv` first.
 
 | Command | Effect |
 |---|---|
-| `make signoff` | builds every tile and sub-block from source and runs `signoff run` on `signoff/tiles.toml` and `signoff/ldo_parts.toml` |
+| `make signoff` | builds every tile, sub-block and `ldo_fvf` from source and runs `signoff run` on `signoff/tiles.toml`, `signoff/ldo_parts.toml` and `signoff/ldo_fvf.toml` |
 | `make test` | runs the pytest suite |
 
 `.ci/run` runs both, installs any missing Debian package (`make`, `patch`,
@@ -155,6 +155,15 @@ tile plans. The block netlist defines every tile as a subcircuit.
 builds both and the ringed `fvf_dnw_psub`, and `signoff/ldo_parts.toml` signs
 them off at the seven corners of the LDO. Their sizes and the reasons for them
 are in `adaptivetiles/blocks/ldo_fvf/subblocks.py` and `doc/ldo_sizing.rst`.
+
+The regulator itself is built the same way, as a block of its sub-blocks
+(`bias`, `ea`, `tails`, `pass`, `divider`, `comp`, `fvf`, `detector`):
+
+    adaptivetiles block ldo_fvf -o build/ldo_fvf
+
+`make block` builds it and each sub-block from source, and
+`signoff/ldo_fvf.toml` holds it to the locked rows on its reference netlist
+until its layout exists. `doc/ldo_fvf.rst` is its datasheet.
 
 ## 6. gm/ID tables
 
