@@ -13,7 +13,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from adaptivetiles import gmid, pdk
+from adaptivetiles import gmid, spicedeck
 from adaptivetiles.blocks.ldo_fvf import sizing, subblocks
 from adaptivetiles.blocks.ldo_fvf.bias import bias
 
@@ -25,9 +25,6 @@ DECKS = {kind: os.path.join(HERE, f"{kind}.sp") for kind in ("op", "sweep", "sta
 WORKERS = 2
 RUN_LIMIT = 1800                 # s, one ngspice run; a hung run fails
 
-# res and cap kinds of the limits file against the kit's file names
-PARAMETERS = {"nominal": "nom", "high": "high", "low": "low"}
-RESCAP = {"nominal": "typical", "high": "high", "low": "low"}
 
 # ------------------------------------------------------------------------------
 # Figures and limits
@@ -39,7 +36,6 @@ OP_FIGURES = ("iref_na", "ivbp_na", "ivtp_na", "vsg_vbp_v", "vsg_vtp_v", "vbn_v"
 SWEEP_COLUMNS = ("v-sweep", "iref", "v(ready)")
 STARTUP_COLUMNS = ("time", "v(vin)", "iref", "v(vbp)", "v(vbn)", "v(vtp)", "v(c)",
                    "v(ready)", "v(boost)", "isupply")
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$")
 MIN_ROWS = 20
 
 # Operating point. The probe fingers are compared with the bench's PTAT
@@ -102,7 +98,7 @@ def corners(path=LIMITS):
         raise StudyError(str(error)) from None
     found = []
     for entry in table:
-        if entry["res"] not in PARAMETERS or entry["cap"] not in PARAMETERS:
+        if entry["res"] not in spicedeck.KINDS or entry["cap"] not in spicedeck.KINDS:
             raise StudyError(f"{path}: corner '{entry['name']}' has res '{entry['res']}' "
                              f"or cap '{entry['cap']}', not nominal, high or low")
         spread = sizing.bias_spread(conditions[entry["name"]])
@@ -113,24 +109,7 @@ def corners(path=LIMITS):
 
 def models(corner):
     """The kit's model files of one corner, with its own res and cap files."""
-    kit = os.path.dirname(pdk.model_library())
-    rescap = f"res_{RESCAP[corner.res]}__cap_{RESCAP[corner.cap]}"
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    files = [f"continuous/parameters_fet_{corner.process}.spice",
-             f"continuous/parameters_res_{PARAMETERS[corner.res]}.spice",
-             f"continuous/parameters_cap_{PARAMETERS[corner.cap]}.spice",
-             "continuous/models_global.spice", "continuous/models_fet.spice",
-             "continuous/models_bjt.spice", "continuous/models_diodes.spice",
-             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
-             f"corners/{corner.process}.spice", f"corners/{corner.process}/specialized_cells.spice",
-             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    for name in files:
-        path = os.path.join(kit, name)
-        if not os.path.isfile(path):
-            raise StudyError(f"the kit has no {name} for corner '{corner.name}'")
-        lines.append(f".include {path}")
-    return lines
+    return spicedeck.model_lines(corner.process, corner.res, corner.cap, StudyError)
 
 
 def mirror_fingers(text):
@@ -181,30 +160,7 @@ def deck(kind, corner, paths, fingers, ramp=RAMP):
 
 
 def parse(text, names=OP_FIGURES, source="ngspice output"):
-    """Every figure of the deck, each printed exactly once as a finite number.
-
-    ngspice exits 0 after an error inside .control, so any error line voids the run."""
-    found = {}
-    for line in text.splitlines():
-        if line.lstrip().lower().startswith("error"):
-            raise StudyError(f"{source}: {line.strip()}")
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise StudyError(f"{source}: {name} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise StudyError(f"{source}: {name} = '{value}' is not a number") from None
-        if not math.isfinite(number):
-            raise StudyError(f"{source}: {name} is {value}")
-        found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise StudyError(f"{source}: no {', '.join(missing)}")
-    return found
+    return spicedeck.figures(text, names, source, StudyError)
 
 
 def read_table(path, columns, rising=True):

@@ -9,9 +9,10 @@ import os
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+
+from adaptivetiles import gmid, spicedeck
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
@@ -97,66 +98,15 @@ class Outcome:
 
 def corners(path=CONFIG):
     try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except OSError as error:
-        raise StudyError(f"{path}: cannot read the corners ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: not a configuration ({error})") from None
-
-    found = []
-    for entry in data.get("corner", []):
-        try:
-            found.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"]),
-                                entry.get("res", "nominal"), entry.get("cap", "nominal")))
-        except (KeyError, TypeError, ValueError):
-            raise StudyError(f"{path}: a corner lacks its name, process or temp") from None
-    if not found:
-        raise StudyError(f"{path}: no corner")
-    return found
+        table = gmid.corner_table(path)
+    except gmid.GmidError as error:
+        raise StudyError(str(error)) from None
+    return [Corner(c["name"], c["process"], c["temp"], c["res"], c["cap"]) for c in table]
 
 
-def model_library():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return os.path.join(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-
-
-def model_header(corner, library=None):
-    """The kit's section for the process, with the corner's resistor and capacitor files."""
-    library = library or model_library()
-    try:
-        with open(library) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise StudyError(f"{library}: cannot read the models ({error.strerror})") from None
-    try:
-        first = lines.index(f".lib {corner.process}")
-        last = lines.index(f".endl {corner.process}", first)
-    except ValueError:
-        raise StudyError(f"{library}: no section '{corner.process}'") from None
-
-    short = {"nominal": "nom", "high": "high", "low": "low"}
-    rescap = {"nominal": "typical", "high": "high", "low": "low"}
-    if corner.res not in short or corner.cap not in short:
-        raise StudyError(f"corner {corner.name}: res '{corner.res}' or cap '{corner.cap}' "
-                         f"is not nominal, high or low")
-    swaps = [("parameters_res_nom", f"parameters_res_{short[corner.res]}"),
-             ("parameters_cap_nom", f"parameters_cap_{short[corner.cap]}"),
-             ("res_typical__cap_typical", f"res_{rescap[corner.res]}__cap_{rescap[corner.cap]}")]
-    folder = os.path.dirname(library)
-    body = []
-    for line in lines[first + 1:last]:
-        if line.startswith(".include "):
-            name = line.split(None, 1)[1].strip()
-            for old, new in swaps:
-                name = name.replace(old, new)
-            path = os.path.join(folder, name)
-            if not os.path.isfile(path):
-                raise StudyError(f"{library}: section '{corner.process}' names {path}, "
-                                 f"which is missing")
-            line = f".include {path}"
-        body.append(line)
-    return body
+def model_header(corner):
+    """The kit's models at the corner's process, with its resistor and capacitor files."""
+    return spicedeck.model_lines(corner.process, corner.res, corner.cap, StudyError)
 
 
 # ------------------------------------------------------------------------------

@@ -6,7 +6,6 @@ import argparse
 import csv
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -14,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from adaptivetiles import gmid, pdk
+from adaptivetiles import gmid, spicedeck
 from adaptivetiles.blocks.ldo_fvf import sizing, subblocks
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -42,11 +41,7 @@ STEP = math.log(10) / 50     # ln of one frequency step of the deck's sweep
 FIGURES = ("mn1_gm", "mn1_gds", "mn1_gmbs", "mn1_id", "mn1_vds", "mn1_vdsat",
            "mn2_gm", "mn2_gds", "mn2_id", "mn2_vds", "mn2_vdsat", "mn2_cgg",
            "mp1_gds", "mp1_id", "v_b", "v_c", "cload", "ccap", "gain_peak", "f_peak")
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$")
 
-# res and cap kinds of the limits file against the kit's file names
-PARAMETERS = {"nominal": "nom", "high": "high", "low": "low"}
-RESCAP = {"nominal": "typical", "high": "high", "low": "low"}
 
 
 class StudyError(ValueError):
@@ -80,27 +75,10 @@ def corners(path=LIMITS):
 
 def header(corner, netlist=NETLIST, cload=CLOAD):
     """corner.spice: the kit's models at one corner, the bench parameters and fvf."""
-    kit = os.path.dirname(pdk.model_library())
-    process = corner["process"]
-    res, cap = corner["res"], corner["cap"]
-    rescap = f"res_{RESCAP[res]}__cap_{RESCAP[cap]}"
-    lines = [f"* corner {corner['name']}: {process}, VIN {corner['vin']:g} V, "
-             f"{corner['temp']:g} C, res {res}, cap {cap}, bias spread {corner['spread']:.3f}",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    models = [f"continuous/parameters_fet_{process}.spice",
-              f"continuous/parameters_res_{PARAMETERS[res]}.spice",
-              f"continuous/parameters_cap_{PARAMETERS[cap]}.spice",
-              "continuous/models_global.spice", "continuous/models_fet.spice",
-              "continuous/models_bjt.spice", "continuous/models_diodes.spice",
-              "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
-              f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    for model in models:
-        path = os.path.join(kit, model)
-        if not os.path.isfile(path):
-            raise StudyError(f"the kit has no {model} for corner '{corner['name']}'")
-        lines.append(f".include {path}")
+    lines = [f"* corner {corner['name']}: {corner['process']}, VIN {corner['vin']:g} V, "
+             f"{corner['temp']:g} C, res {corner['res']}, cap {corner['cap']}, "
+             f"bias spread {corner['spread']:.3f}"]
+    lines += spicedeck.model_lines(corner["process"], corner["res"], corner["cap"], StudyError)
     lines += [f".temp {corner['temp']:g}",
               f".param vin={corner['vin']:g} ibias={corner['ibias']:.6g} cload={cload:.6g}",
               f".include {os.path.abspath(netlist)}"]
@@ -113,30 +91,7 @@ def header(corner, netlist=NETLIST, cload=CLOAD):
 
 
 def parse(text, source="ngspice output"):
-    """Every figure of the deck, each printed exactly once as a finite number.
-
-    ngspice exits 0 after an error inside .control, so any error line voids the run."""
-    found = {}
-    for line in text.splitlines():
-        if line.lstrip().lower().startswith("error"):
-            raise StudyError(f"{source}: {line.strip()}")
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise StudyError(f"{source}: {name} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise StudyError(f"{source}: {name} = '{value}' is not a number") from None
-        if not math.isfinite(number):
-            raise StudyError(f"{source}: {name} is {value}")
-        found[name] = number
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise StudyError(f"{source}: no {', '.join(missing)}")
-    return found
+    return spicedeck.figures(text, FIGURES, source, StudyError)
 
 
 def read_curve(path):

@@ -1,0 +1,45 @@
+# ==============================================================================
+# test_spicedeck.py : kit model lines and figure parsing
+# ==============================================================================
+
+import pytest
+
+from adaptivetiles import spicedeck
+
+
+def test_model_lines_name_every_file_of_the_corner():
+    lines = spicedeck.model_lines("ss", "high", "high")
+    assert any(line.endswith("parameters_fet_ss.spice") for line in lines)
+    assert any(line.endswith("res_high__cap_high.spice") for line in lines)
+    assert lines[0] == ".param MC_MM_SWITCH=0"
+
+
+@pytest.mark.parametrize("args", [("nokit",), ("tt", "middle"), ("tt", "nominal", "huge")])
+def test_model_lines_refuse_what_the_kit_lacks(args):
+    with pytest.raises(spicedeck.DeckError):
+        spicedeck.model_lines(*args)
+
+
+def test_figures_read_each_name_once():
+    found = spicedeck.figures("a = 1\nnoise\nb = -2.5e-3\n", ("a", "b"))
+    assert found == {"a": 1.0, "b": -2.5e-3}
+
+
+@pytest.mark.parametrize("text", [
+    "a = 1\n",                       # b missing
+    "a = 1\nb = 2\na = 3\n",         # printed twice
+    "a = 1\nb = nan\n",              # not finite
+    "a = 1\nb = two\n",              # not a number
+    "a = 1\nb = 2\nError: no such vector\n",
+    "",
+])
+def test_figures_fail_on_missing_or_garbled_output(text):
+    with pytest.raises(spicedeck.DeckError):
+        spicedeck.figures(text, ("a", "b"))
+
+
+def test_figures_raise_the_callers_error():
+    class Own(ValueError):
+        pass
+    with pytest.raises(Own):
+        spicedeck.figures("", ("a",), error=Own)
