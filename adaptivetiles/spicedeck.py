@@ -69,3 +69,28 @@ def figures(text, names, source="ngspice output", error=DeckError):
     if missing:
         raise error(f"{source}: no {', '.join(missing)}")
     return found
+
+
+def columns(path, names, min_rows=2, rising=True, error=DeckError):
+    """wrdata output with a header line of `names`, as {name: [values]}."""
+    try:
+        with open(path) as stream:
+            lines = [line for line in stream.read().splitlines() if line.strip()]
+    except OSError as reason:
+        raise error(f"{path}: no waveform ({reason.strerror})") from None
+    if not lines or tuple(lines[0].split()) != tuple(names):
+        raise error(f"{path}: the first line is not {' '.join(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise error(f"{path}:{number}: not a number") from None
+        if len(values) != len(names) or not all(math.isfinite(v) for v in values):
+            raise error(f"{path}:{number}: expected {len(names)} finite values")
+        rows.append(values)
+    if len(rows) < min_rows:
+        raise error(f"{path}: {len(rows)} rows, fewer than {min_rows}")
+    if rising and any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise error(f"{path}: the first column does not rise")
+    return {name: [row[k] for row in rows] for k, name in enumerate(names)}

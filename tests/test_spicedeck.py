@@ -43,3 +43,24 @@ def test_figures_raise_the_callers_error():
         pass
     with pytest.raises(Own):
         spicedeck.figures("", ("a",), error=Own)
+
+
+def test_columns_read_a_waveform(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text("time v(a)\n0 1\n1e-6 2\n2e-6 3\n")
+    assert spicedeck.columns(str(path), ("time", "v(a)")) == {"time": [0, 1e-6, 2e-6],
+                                                              "v(a)": [1, 2, 3]}
+
+
+@pytest.mark.parametrize("text", ["", "time v(b)\n0 1\n1 2\n", "time v(a)\n0 1\n0 2\n",
+                                  "time v(a)\n0 1\n1 x\n", "time v(a)\n0 1\n"])
+def test_columns_fail_on_garbled_waveforms(tmp_path, text):
+    path = tmp_path / "wave.dat"
+    path.write_text(text)
+    with pytest.raises(spicedeck.DeckError):
+        spicedeck.columns(str(path), ("time", "v(a)"))
+
+
+def test_columns_fail_on_a_missing_file(tmp_path):
+    with pytest.raises(spicedeck.DeckError):
+        spicedeck.columns(str(tmp_path / "none.dat"), ("time",))

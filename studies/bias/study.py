@@ -165,27 +165,7 @@ def parse(text, names=OP_FIGURES, source="ngspice output"):
 
 def read_table(path, columns, rising=True):
     """wrdata output with a header line, as {column: [values]}."""
-    try:
-        with open(path) as stream:
-            lines = [line for line in stream.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise StudyError(f"{path}: no waveform ({error.strerror})") from None
-    if not lines or tuple(lines[0].split()) != columns:
-        raise StudyError(f"{path}: the first line is not {' '.join(columns)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise StudyError(f"{path}:{number}: not a number") from None
-        if len(values) != len(columns) or not all(math.isfinite(v) for v in values):
-            raise StudyError(f"{path}:{number}: expected {len(columns)} finite values")
-        rows.append(values)
-    if len(rows) < MIN_ROWS:
-        raise StudyError(f"{path}: {len(rows)} rows, fewer than {MIN_ROWS}")
-    if rising and any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise StudyError(f"{path}: the first column does not rise")
-    return {name: [row[k] for row in rows] for k, name in enumerate(columns)}
+    return spicedeck.columns(path, columns, MIN_ROWS, rising, StudyError)
 
 
 # ------------------------------------------------------------------------------

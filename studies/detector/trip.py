@@ -169,29 +169,7 @@ def deck(case, corner, netlists, loads):
 
 
 def read_wave(path):
-    try:
-        with open(path) as stream:
-            lines = [line for line in stream.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise StudyError(f"{path}: no waveform ({error.strerror})") from None
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise StudyError(f"{path}: the first line is not {' '.join(COLUMNS)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise StudyError(f"{path}:{number}: not a number") from None
-        if len(values) != len(COLUMNS) or not all(math.isfinite(v) for v in values):
-            raise StudyError(f"{path}:{number}: expected {len(COLUMNS)} finite values")
-        rows.append(values)
-    if len(rows) < MIN_ROWS:
-        raise StudyError(f"{path}: {len(rows)} rows, fewer than {MIN_ROWS}")
-    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise StudyError(f"{path}: time does not increase")
-    return {name: [row[k] for row in rows] for k, name in enumerate(COLUMNS)}
+    return spicedeck.columns(path, COLUMNS, MIN_ROWS, True, StudyError)
 
 
 def first_assertion(wave):
