@@ -12,12 +12,14 @@ by reviewers who had no part in the plan and read only the request, the locked
 limits and the plan. Every finding is a case
 that fails, worked through with concrete numbers, and the plan was changed for
 every finding except the part of R10 that was rejected. Build steps are those
-of the build order in *adaptivetiles architecture*, section 6. Steps 1 and 2
-exist today: the package with its unit array, nfet, pfet and lvt rows, the
-``mirror`` and ``pair`` presets, and the tiles of ``signoff/tiles.toml``
-(DRC in KLayout and Magic, LVS, PEX, the ratio testbench ``benches/mirror.sp``
-and the offset testbench ``benches/pair.sp``). A finding that nothing covers
-yet names the step and the ``signoff/pending`` row that will cover it.
+of the build order in *adaptivetiles architecture*, section 6. Steps 1 to 5
+exist today, and step 6 in part: the tile library of ``signoff/tiles.toml``
+(mirrors, pairs, arrays, rings, MIM arrays and resistor strings), the gm/ID
+tables and the sizing report, the ``fvf`` and ``detector`` sub-blocks of
+``signoff/ldo_parts.toml`` with their studies, and ``ldo_fvf`` as a schematic
+in ``signoff/ldo_fvf.toml`` with its ``iq`` and ``dcreg`` testbenches. A
+finding that nothing covers yet names the step and the ``signoff/pending``
+row that will cover it.
 
 1. Findings of the architecture review
 ======================================
@@ -68,7 +70,7 @@ in the following table.
      - medium
      - At ``ff_hot`` with no load the pass may carry only the 340 nA of the divider. With L 0.35 um and an amplifier output that stops 0.15 V below VIN, the pass conducts 0.75 to 2.2 uA. The amplifier output device leaves saturation and VOUT drifts up where ``vout_err_hi`` is judged.
      - The pass current at the upper swing limit of the amplifier must stay below half the lowest divider current. The pass uses L 0.5 um (about 1 nA per 100 um at VSG 0) and the amplifier output reaches within 0.1 V of VIN.
-     - In part. The sizing report ``doc/ldo_sizing.rst`` gives 0.013 nA through a 525 um pass device of L 0.5 um at VSG 0.1 V and ``ff_hot``, against 176.5 nA, and 1033 nA at L 0.15 um, so L 0.5 um stays. The ``dcreg`` and ``iq`` testbenches at ``ff_hot`` come at step 6 (``ldo_fvf:spec:vout_err_hi``, ``ldo_fvf:spec:iq``).
+     - In part. The sizing report ``doc/ldo_sizing.rst`` gives 0.013 nA through a 525 um pass device of L 0.5 um at VSG 0.1 V and ``ff_hot``, against 176.5 nA, and 1033 nA at L 0.15 um, so L 0.5 um stays. On the schematic of ``ldo_fvf`` (750 um drawn) ``iq`` is 0.62 uA at ``ff_hot`` and the DC error at most +0.32% there (``doc/ldo_fvf.rst``); the rows wait for the layout (``ldo_fvf:spec:vout_err_hi``, ``ldo_fvf:spec:iq``).
    * - R8
      - medium
      - ``signoff`` plants each fault in a copy that keeps the built layout unless the entry rebuilds it. Both planned patches would leave the clean GDS and SPICE in place, and neither fault would be caught.
