@@ -131,7 +131,7 @@ from written estimates in `doc/` before their benches are run.
 | `cap_ratio` | `cap_mim_m3_1`, 5 um units, 1:4 with scale 2 | `cap_ratio_err`, `cap_spread`, `cap_total` | `doc/cap_ratio.rst` |
 | `res_divider` | `res_xhigh_po`, 0.69 um, 32 segments tapped at one half, ABBA | `div_ratio_err`, `div_ratio_spread`, `div_r_total` | `doc/res_divider.rst` |
 
-Eight drawing variants (with the 4.2 pF `cap_ccap` and the `res_high_po`
+Ten drawing variants (with the 4.2 pF `cap_ccap` and the `res_high_po`
 string `res_high`) and three ringed tiles (`ring_tailmirror`, `ring_eapair`
 and `ring_array`) are signed off in DRC, LVS and PEX only, with no bench, to
 hold the drawing at the corners of its range. `doc/primitives.rst` lists
