@@ -52,11 +52,7 @@ class Block:
             for net in inst.nets:
                 if net not in found:
                     found.append(net)
-        for ring in self.rings:
-            for net in (ring.net, ring.well):
-                if net and net not in found:
-                    found.append(net)
-        return found
+        return found + [net for net in planfile.ring_nets(self.rings) if net not in found]
 
     def check(self):
         primitives.check_net(self.name)

@@ -63,6 +63,16 @@ class Ring:
 RING_KINDS = ("psub", "nwell", "dnw")
 
 
+def ring_nets(rings):
+    """Nets of a list of rings, in order, each once."""
+    found = []
+    for ring in rings:
+        for net in (ring.net, ring.well):
+            if net and net not in found:
+                found.append(net)
+    return found
+
+
 @dataclass
 class Plan:
     name: str
@@ -89,11 +99,7 @@ class Plan:
                 net = dev.net(terminal)
                 if net and net not in found:
                     found.append(net)
-        for ring in self.rings:
-            for net in (ring.net, ring.well):
-                if net and net not in found:
-                    found.append(net)
-        return found
+        return found + [net for net in ring_nets(self.rings) if net not in found]
 
 
 # ------------------------------------------------------------------------------

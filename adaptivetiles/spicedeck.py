@@ -94,3 +94,13 @@ def columns(path, names, min_rows=2, rising=True, error=DeckError):
     if rising and any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
         raise error(f"{path}: the first column does not rise")
     return {name: [row[k] for row in rows] for k, name in enumerate(names)}
+
+
+def choose(corners, names, error=DeckError):
+    """The corners named (all where `names` is empty), refusing a name that is not one."""
+    if not names:
+        return list(corners)
+    unknown = set(names) - {corner.name for corner in corners}
+    if unknown:
+        raise error(f"no corner {', '.join(sorted(unknown))}")
+    return [corner for corner in corners if corner.name in names]

@@ -64,3 +64,19 @@ def test_columns_fail_on_garbled_waveforms(tmp_path, text):
 def test_columns_fail_on_a_missing_file(tmp_path):
     with pytest.raises(spicedeck.DeckError):
         spicedeck.columns(str(tmp_path / "none.dat"), ("time",))
+
+
+class Named:
+    def __init__(self, name):
+        self.name = name
+
+
+def test_choose_keeps_the_named_corners_in_order():
+    corners = [Named("tt"), Named("ss_cold"), Named("ff_hot")]
+    assert [c.name for c in spicedeck.choose(corners, ["ff_hot", "tt"])] == ["tt", "ff_hot"]
+    assert [c.name for c in spicedeck.choose(corners, None)] == ["tt", "ss_cold", "ff_hot"]
+
+
+def test_choose_refuses_an_unknown_corner():
+    with pytest.raises(spicedeck.DeckError, match="nocorner"):
+        spicedeck.choose([Named("tt")], ["nocorner"])

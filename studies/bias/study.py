@@ -415,12 +415,7 @@ def main(argv=None):
     kinds = args.kind or ["sweep", "startup"]
 
     try:
-        chosen = corners()
-        if args.corner:
-            unknown = set(args.corner) - {corner.name for corner in chosen}
-            if unknown:
-                raise StudyError(f"no corner {', '.join(sorted(unknown))}")
-            chosen = [corner for corner in chosen if corner.name in args.corner]
+        chosen = spicedeck.choose(corners(), args.corner, StudyError)
 
         def run(job):
             kind, corner = job

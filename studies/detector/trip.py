@@ -281,12 +281,7 @@ def main(argv=None):
     args.extracted = os.path.abspath(args.extracted)
 
     try:
-        chosen = corners()
-        if args.corner:
-            unknown = set(args.corner) - {corner.name for corner in chosen}
-            if unknown:
-                raise StudyError(f"no corner {', '.join(sorted(unknown))}")
-            chosen = [corner for corner in chosen if corner.name in args.corner]
+        chosen = spicedeck.choose(corners(), args.corner, StudyError)
         if args.netlists == "schematic":
             netlists, loads = SCHEMATIC, wiring(args.extracted)
         else:
