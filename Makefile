@@ -89,7 +89,7 @@ build/fvf_dnw_psub.gds: build/fvf.gds
 	$(PYTHON) -m adaptivetiles ring --kind psub+dnw --around build/fvf
 
 # the regulator and each of its sub-blocks, from source
-BLOCKS := bias ea tails pass divider comp ldo_fvf
+BLOCKS := bias ea gate_driver tails pass divider comp ldo_fvf
 
 block: $(foreach part,$(BLOCKS),build/$(part).spice)
 

@@ -141,7 +141,7 @@ listed in the following table with what covers each today.
      - critical
      - A source follower loses a VGS at one end of the swing. At ``ff_hot`` with no load an nfet follower leaves the gate at 1.23 V, and at ``ss_cold`` with 5 mA a pfet follower cannot pull the gate below 0.56 V.
      - The gate driver is a unity-gain buffer with common-source output devices in a local loop.
-     - Not built yet. The driver comes with the ``ea`` sub-block at build step 6 (``adaptivetiles:cli:block``) and the loop study (``adaptivetiles:study:loop``).
+     - Built, swing tested. The ``ea`` block takes the driver as a parameter (``gate_driver`` in ``adaptivetiles/blocks/ldo_fvf/ldo.py``): a ``pfet_01v8_lvt`` pair, an nfet pull-down and a pfet pull-up, both common-source, in a unity-gain loop. ``tests/test_ldo.py::test_driver_follows_and_swings_to_the_rails`` holds the gate within 5 mV of its input from 0.2 to 1.2 V and within 0.1 V of each rail at ``tt``, ss, ff, sf and fs (1.4 mV and 53 mV at worst). The gate swing in the block and the driver's own margin come with the loop study (``adaptivetiles:study:loop``).
    * - C2
      - high
      - Fractions of the load current sized at 5 mA give 25 to 35 deg at 300 uA and 1 mA, and a live adaptive sink forms a positive local loop of gain 0.42 at 1 mA.
@@ -156,12 +156,12 @@ listed in the following table with what covers each today.
      - high
      - Boost current in one driver branch pulls the gate to VSS with FAST high, and at power-up node C starts at 0 V, so the comparator holds the boost on while VOUT rises.
      - Boost into the OTA tail and equally into both driver branches; the ``loop`` deck fails unless VOUT regulates; the detector is held off until the bias is ready.
-     - In part. The ``detector`` block has the READY input (BOOST = SNK and READY, or FAST), and the ``bias`` block raises READY 0.6 to 0.9 ms after the start of a 100 us VIN ramp, after node C has settled at every corner (``studies/bias/README.rst``). The boost goes to the OTA tail only, since the block has no gate driver yet. The ``loop`` deck and the start-up testbench come with the loop study and the transient benches.
+     - In part. The ``detector`` block has the READY input (BOOST = SNK and READY, or FAST), and the ``bias`` block raises READY 0.6 to 0.9 ms after the start of a 100 us VIN ramp, after node C has settled at every corner (``studies/bias/README.rst``). The boost goes to the OTA tail only and not into the gate driver, so forcing it on cannot move the gate open-loop. ``benches/loop.sp`` stops with an error unless VOUT is within 3% of 1.2 V at its operating point. The start-up testbench comes with the transient benches.
    * - C5
      - moderate
      - A part with 19.5 mV of comparator mismatch at -40 C rests at a margin of 0.95, so the boost stays on, and no row runs ``iq`` or the rest margin with samples.
      - The rest margin as ln of the current ratio in a sampled row at 3 sigma; ``iq`` in a sampled row where every sample holds.
-     - In part. The row ``rest_margin`` of ``signoff/ldo_parts.toml`` (30 samples, 3 sigma, every corner) passes with 7.1 to 9.2 sigma of margin. ``iq`` of ``ldo_fvf`` stays at 0.39 to 0.68 uA in 210 samples at the seven corners (``signoff sim signoff/ldo_fvf.toml iq --schematic --samples 30``), but it cannot stand as a row until the block has a layout (``misses:detector_dc_mismatch``).
+     - In part. The row ``rest_margin`` of ``signoff/ldo_parts.toml`` (30 samples, 3 sigma, every corner) passes with 7.1 to 9.2 sigma of margin. ``signoff/ldo_fvf.toml`` runs ``iq_sampled`` (0.43 to 0.82 uA in 210 samples) and ``rest_margin`` on the block (0.57 at 3 sigma at ``ss_cold`` at worst) at every corner, but as stretch rows that gate nothing until the block has a layout (``misses:detector_dc_mismatch``).
 
 4. Upkeep of the table
 ======================

@@ -12,8 +12,9 @@ ldo_fvf: low-quiescent LDO, schematic
 ``ldo_fvf`` regulates VOUT to 1.2 V from VIN of 1.6 to 1.95 V against a
 0.6 V reference, for loads of 0 to 5 mA on 1 uF with 15 mOhm of ESR. A
 current-mirror OTA on a fixed 60 nA tail drives the gate of a ``pfet_01v8``
-pass device directly. A sense copy of the pass device adds tail current above
-about 105 uA of load. The FVF filter sees the slope of SENSE through Ccap,
+pass device through a unity-gain gate driver. A sense copy of the pass device
+adds tail current to the OTA and bias to the driver above about 105 uA of
+load. The FVF filter sees the slope of SENSE through Ccap,
 and its detector switches a boost mirror into the OTA tail while VOUT falls.
 The block is assembled by ``adaptivetiles block ldo_fvf -o build/ldo_fvf``
 from the plans of its sub-blocks, and its reference netlist defines every
@@ -49,8 +50,11 @@ each are listed in the following table.
      - beta multiplier of 10 nA at ``tt`` on a 7.0 MOhm ``res_high_po`` string, start-up kick, READY after about 0.6 to 0.9 ms; outputs VBP (1 nA a W 1 L 4 pfet finger), VTP (10 nA a W 1 L 1 finger) and VBN
      - ``studies/bias/README.rst``
    * - ea
-     - ``pfet_01v8_lvt`` pair of four W 8 L 1 units each on ABBA/BAAB, ``nfet_01v8`` loads and ``pfet_01v8`` mirror of W 8 L 1
-     - pair offset (``doc/eapair.rst``), loads in weak inversion up to the load tail at 5 mA
+     - ``pfet_01v8_lvt`` pair of four W 8 L 1 units each on ABBA/BAAB, ``nfet_01v8`` loads and ``pfet_01v8`` mirror of two W 8 L 1 fingers each, and the gate driver
+     - pair offset (``doc/eapair.rst``); the loads were doubled because their mismatch dominated the VOUT error, and they stay in weak inversion up to the load tail at 5 mA
+   * - gate driver (in ea)
+     - ``pfet_01v8_lvt`` pair of two W 2 L 1 fingers each, ``nfet_01v8`` mirror W 2 L 2, four W 2 L 0.5 nfet pull-down fingers, a pfet pull-up of five VTP fingers (50 nA) and 1/3 of the sense current above the threshold, a tail of two VTP fingers (20 nA) and 1/6 of that current, Cm of 38 MIM units (about 2 pF) from Y to the gate
+     - architecture, section 4.4 (scheme C); ``tests/test_ldo.py`` holds it within 1.4 mV of its input from 0.2 to 1.2 V and within 53 mV of either rail at five corners
    * - tails
      - fixed tail of six VTP fingers (60 nA), load tail above a 100 nA sense threshold, boost mirror of ten W 1 L 0.5 fingers from a switched reference of about 1.7 uA
      - architecture, section 4.4 (scheme A)
@@ -61,7 +65,7 @@ each are listed in the following table.
      - 80 ``res_high_po`` segments of 0.35 by 49.3 um, tapped at 40, ABBA
      - 4 MOhm, ``doc/res_divider.rst``
    * - comp
-     - 1 MOhm of ``res_high_po`` and 38 MIM units (about 2 pF) from the gate to VOUT
+     - 1 MOhm of ``res_high_po`` and 38 MIM units (about 2 pF) across the upper divider half
      - provisional, until the loop study
    * - fvf
      - MN1 W 4 L 1, MN2 W 1 L 1, MP1 two W 1 L 4 fingers, Ccap of 94 units (5 pF)
@@ -76,23 +80,24 @@ each are listed in the following table.
 The current that each sub-block draws from VIN at zero load is listed in the
 following table. It comes from ``ldo.branch_deck`` (each sub-block fed
 through its own 0 V source, run by ``tests/test_ldo.py``), at 1.8 V and
-27 C, where VOUT sits at 1.2031 V.
+27 C, where VOUT sits at 1.2026 V.
 
 ==========  ==========
 Sub-block   Current, nA
 ==========  ==========
 bias        32.1
-ea          73.2
+ea          149.5
 tails       76.5
-pass        303.5
+pass        303.4
 fvf         2.0
 detector    20.8
-total       508.1
+total       584.3
 ==========  ==========
 
 The pass device carries the 300 nA of the divider, which is the largest
 branch. The ``tails`` current is the 60 nA tail and the 10 nA threshold
-source, and the ``ea`` current is its output mirror.
+source. The ``ea`` current is the OTA's output mirror and the driver's 20 nA
+tail and 50 nA pull-up.
 
 4. Results on the schematic
 ===========================
@@ -100,36 +105,44 @@ source, and the ``ea`` current is its output mirror.
 The quiescent current and the DC error without mismatch at every corner are
 listed in the following table. ``iq`` comes from ``signoff run
 signoff/ldo_fvf.toml`` on the reference netlist, and the DC error from
-``signoff sim signoff/ldo_fvf.toml dcreg --corner CORNER --schematic
---samples 0`` (VIN at 1.6 and 1.95 V, loads of 0, 2.5 and 5 mA).
+``signoff sim signoff/ldo_fvf.toml dcreg --schematic --samples 0`` (VIN at
+1.6 and 1.95 V, loads of 0, 2.5 and 5 mA).
 
 =======  ========  ====================  ====================
 Corner   iq, uA    highest error, %      lowest error, %
 =======  ========  ====================  ====================
-tt       0.508     +0.264                -0.379
-ss_cold  0.418     +0.227                -0.408
-ss_hot   0.473     +0.293                -0.406
-ff_cold  0.548     +0.262                -0.338
-ff_hot   0.616     +0.324                -0.355
-sf       0.495     +0.250                -0.437
-fs       0.519     +0.281                -0.337
+tt       0.584     +0.215                -0.495
+ss_cold  0.470     +0.179                -0.512
+ss_hot   0.550     +0.243                -0.527
+ff_cold  0.620     +0.209                -0.441
+ff_hot   0.719     +0.272                -0.478
+sf       0.567     +0.202                -0.553
+fs       0.598     +0.231                -0.452
 =======  ========  ====================  ====================
 
 Every corner holds ``iq`` below the specification's 1.5 uA with at least
-2.4 times margin. The DC error stays within 0.44% without mismatch. With 30
-mismatch samples at ``tt``, ``signoff run`` gives 2.69% for ``vout_err_hi``
-and -2.96% for ``vout_err_lo`` at 3 sigma, against 3%. The offset of the
-input pair and of the loads dominates, and an earlier sizing with pair units
-of W 4 L 0.5 gave 3.55% and -3.72%. The margin is thin and rests on the
-pair's area.
+2.0 times margin. The DC error stays within 0.56% without mismatch. With 30
+mismatch samples at ``tt``, ``signoff run`` gives 2.24% for ``vout_err_hi``
+and -2.78% for ``vout_err_lo`` at 3 sigma, against 3%. The offset of the
+loads dominated, and doubling them moved these from 2.72% and -3.03%. An
+earlier sizing with pair units of W 4 L 0.5 gave 3.55% and -3.72%.
 
-``iq`` stays at 0.39 to 0.68 uA in 30 mismatch samples at each of the seven
-corners (``signoff sim signoff/ldo_fvf.toml iq --schematic --samples 30``).
-That run and the rest margin of the detector on the block's own bias cannot
-stand as rows of ``signoff/ldo_fvf.toml`` yet, because a row fails while the
-block has no layout. The other locked rows have no testbench yet and stand
-in ``signoff/pending``. Their testbenches come with the loop study and the
-transient benches.
+Two own rows of ``signoff/ldo_fvf.toml`` run 30 mismatch samples at each of
+the seven corners. ``iq_sampled`` holds every sample below 1.5 uA (0.43 to
+0.82 uA), and ``rest_margin`` holds the detector's rest margin inside the
+block above 0 at 3 sigma (0.57 at ``ss_cold`` at worst), both from the
+same ``signoff run``. They are stretch rows, printed but not gating, because
+an own row fails while the block has no layout and the locked list of open
+items has no row for it. Each took about 125 s on eight cores for its 210
+runs (``signoff sim signoff/ldo_fvf.toml iq --schematic --samples 30``, and
+the same for ``detector``), about 4.7 s of one core a run, so about 8
+minutes each on a two-core machine.
+
+The loop bench ``benches/loop.sp`` runs on the schematic too. With the
+provisional compensation, the phase margin with the boost held off falls to
+-19.9 deg at ``sf`` and 100 uA, and 19 of 35 loads and corners are below
+40 deg. The loop study sets the compensation. The other locked rows have no
+testbench yet and stand in ``signoff/pending``.
 
 The simulator runs the kit's models in HSPICE compatibility mode under
 ``signoff``. One early mismatch sample settled at a second operating point

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -10,6 +11,7 @@ from adaptivetiles import pdk
 from adaptivetiles.blocks.ldo_fvf import ldo
 from conftest import bench_deck, figures, run_cli, run_ngspice
 
+CASES = Path(__file__).parent / "cases"
 IDEAL = re.compile(r"^[RCLVIEGFHB]", re.I)
 CELLS = ["bias", "ea", "tails", "pass", "divider", "comp", "fvf", "detector"]
 
@@ -55,6 +57,38 @@ def test_damaged_sub_block_plan_fails(workdir, damage):
     assert result.returncode == 2, result.stderr
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("adaptivetiles: error:"), result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Gate driver
+# ------------------------------------------------------------------------------
+
+
+def test_driver_is_a_parameter_of_ea():
+    bare = ldo.ea("ea", driver=False)
+    driven = ldo.ea("ea", driver=True)
+    assert bare.ports == ["INP", "INN", "TAIL", "OUT", "VIN", "VSS"]
+    assert driven.ports == ["INP", "INN", "TAIL", "OUT", "VTP", "ISNS", "VIN", "VSS"]
+    assert ".subckt ea_driver IN GATE VTP ISNS VIN VSS" in driven.spice()
+    assert "ea_driver" not in bare.spice()
+    assert "ldo_fvf_ea_driver" in ldo.ldo_fvf().spice()
+
+
+# The gate range of the block runs from 0.21 V (ss_cold, 5 mA) to 0.49 V
+# below VIN (ff_hot, no load); review C1 asks 0.1 V from either rail.
+@pytest.mark.parametrize("corner, vdd, temp", [("tt", 1.8, 27), ("ss", 1.6, -40), ("ff", 1.95, 85),
+                                               ("sf", 1.6, 27), ("fs", 1.95, 27)])
+def test_driver_follows_and_swings_to_the_rails(tmp_path, corner, vdd, temp):
+    netlist = tmp_path / "driver.spice"
+    netlist.write_text(ldo.gate_driver("ldo_fvf_ea_driver").spice())
+    title, _, body = (CASES / "driver_dc.sp").read_text().partition("\n")
+    head = [title, f".lib {pdk.model_library()} {corner}", f".param vdd={vdd}", f".temp {temp}",
+            f".include {netlist}"]
+    result = run_ngspice("\n".join(head) + "\n" + body, str(tmp_path))
+    found = figures(result.stdout)
+    assert found["follow_mv"] < 5
+    assert found["gate_to_vss_mv"] < 100
+    assert found["gate_to_vin_mv"] < 100
 
 
 # ------------------------------------------------------------------------------

@@ -32,6 +32,13 @@ TAILS = {"fixed_fingers": 6, "unit": ("pfet_01v8", 1.0, 1.0),
          "boost_ref": ("pfet_01v8", 1.0, 0.5), "boost_fingers": 10,
          "switch": ("nfet_01v8", 0.42, 0.5), "boost_r_segments": 12}
 DIVIDER = {"dev": "res_high_po", "w": 0.35, "l": 49.3, "segments": 80, "tap": 40}
+# Gate driver of scheme C. The fixed part runs from VTP, 10 nA a finger; the
+# load part copies the sense current above the tails' threshold through one
+# nfet and a pfet diode of six fingers.
+DRIVER = {"pair": (2.0, 1.0), "mirror": ("nfet_01v8", 2.0, 2.0), "output": ("nfet_01v8", 2.0, 0.5),
+          "output_fingers": 4, "unit": ("pfet_01v8", 1.0, 1.0), "tail_fingers": 2,
+          "pullup_fingers": 5, "copy": ("nfet_01v8", 1.0, 1.0), "diode_fingers": 6,
+          "tail_share": 1, "pullup_share": 2, "miller_units": 38}
 COMP = {"units": 38, "r_segments": 20}        # about 2 pF and 1 MOhm until the loop study
 SCHEMES = ("miller", "vin", "ff")
 
@@ -41,12 +48,13 @@ SCHEMES = ("miller", "vin", "ff")
 # ------------------------------------------------------------------------------
 
 
-def ea(name="ea"):
+def ea(name="ea", driver=True):
     """Current-mirror OTA: eapair_lvt pair with VREF on A and FB on B.
 
     A rising FB moves A's current up, which the pfet mirror sources into OUT,
     and B's current down, which the nfet mirror sinks, so OUT rises and the
-    pass device closes.
+    pass device closes. With the driver, the OTA output is AMP and the
+    driver's unity-gain loop copies it onto OUT.
     """
     inputs = pair(dev="pfet_01v8_lvt", w=EA["pair"][0], l=EA["pair"][1], centroid="ABBA/BAAB",
                   name=f"{name}_pair")
@@ -60,12 +68,56 @@ def ea(name="ea"):
         "E": Unit(mk, mw, ml, "X", "X", "VIN", "VIN"),       # pfet mirror diode
         "F": Unit(mk, mw, ml, "OUT", "X", "VIN", "VIN"),     # A sources into OUT
     }
-    loads = array(units, "CABD/EF", dummies=1, ports=["DA", "DB", "OUT", "VIN", "VSS"],
+    loads = array(units, "CABDDBAC/EFFE", dummies=1, ports=["DA", "DB", "OUT", "VIN", "VSS"],
                   name=f"{name}_loads")
-    ports = ["INP", "INN", "TAIL", "OUT", "VIN", "VSS"]
-    return Block(name=name, ports=ports, instances=[
-        Instance("pair", inputs, ["DA", "DB", "INP", "INN", "TAIL", "VIN"]),
-        Instance("loads", loads, ["DA", "DB", "OUT", "VIN", "VSS"])])
+    instances = [Instance("pair", inputs, ["DA", "DB", "INP", "INN", "TAIL", "VIN"])]
+    if not driver:
+        return Block(name=name, ports=["INP", "INN", "TAIL", "OUT", "VIN", "VSS"],
+                     instances=instances + [Instance("loads", loads, ["DA", "DB", "OUT", "VIN", "VSS"])])
+    return Block(name=name, ports=["INP", "INN", "TAIL", "OUT", "VTP", "ISNS", "VIN", "VSS"],
+                 instances=instances + [
+                     Instance("loads", loads, ["DA", "DB", "AMP", "VIN", "VSS"]),
+                     Instance("driver", gate_driver(f"{name}_driver"),
+                              ["AMP", "OUT", "VTP", "ISNS", "VIN", "VSS"])])
+
+
+def gate_driver(name="driver"):
+    """Unity-gain buffer from IN to GATE with common-source output devices.
+
+    The pfet_01v8_lvt pair compares IN with GATE; its nfet mirror takes the
+    GATE side as the diode, so Y rises when IN falls below GATE and the nfet
+    output device pulls GATE down. A pfet source pulls it up. Cm from GATE to
+    Y sets the local loop's crossover below the pole of the gate capacitance.
+    """
+    inputs = pair(dev="pfet_01v8_lvt", w=DRIVER["pair"][0], l=DRIVER["pair"][1], centroid="ABBA",
+                  name=f"{name}_pair")
+    mk, mw, ml = DRIVER["mirror"]
+    ok, ow, ol = DRIVER["output"]
+    uk, uw, ul = DRIVER["unit"]
+    ck, cw, cl = DRIVER["copy"]
+    units = {
+        "A": Unit(mk, mw, ml, "DG", "DG", "VSS", "VSS"),        # mirror diode, GATE side
+        "B": Unit(mk, mw, ml, "Y", "DG", "VSS", "VSS"),         # mirror output, IN side
+        "C": Unit(ok, ow, ol, "GATE", "Y", "VSS", "VSS"),       # pull-down
+        "D": Unit(ck, cw, cl, "PD", "ISNS", "VSS", "VSS"),      # copy of the sense excess
+        "E": Unit(uk, uw, ul, "DT", "VTP", "VIN", "VIN"),       # fixed tail
+        "F": Unit(uk, uw, ul, "DT", "PD", "VIN", "VIN"),        # load tail
+        "G": Unit(uk, uw, ul, "PD", "PD", "VIN", "VIN"),        # load diode
+        "H": Unit(uk, uw, ul, "GATE", "VTP", "VIN", "VIN"),     # fixed pull-up
+        "I": Unit(uk, uw, ul, "GATE", "PD", "VIN", "VIN"),      # load pull-up
+    }
+    pattern = ("AB/" + "C" * DRIVER["output_fingers"] + "/D/"
+               + "E" * DRIVER["tail_fingers"] + "F" * DRIVER["tail_share"]
+               + "G" * DRIVER["diode_fingers"] + "I" * DRIVER["pullup_share"]
+               + "H" * DRIVER["pullup_fingers"])
+    devices = array(units, pattern, dummies=1,
+                    ports=["DG", "Y", "GATE", "PD", "DT", "ISNS", "VTP", "VIN", "VSS"],
+                    name=f"{name}_mos")
+    miller = cap_array(w=5.0, l=5.0, units=DRIVER["miller_units"], name=f"{name}_cm")
+    return Block(name=name, ports=["IN", "GATE", "VTP", "ISNS", "VIN", "VSS"], instances=[
+        Instance("pair", inputs, ["Y", "DG", "IN", "GATE", "DT", "VIN"]),
+        Instance("mos", devices, ["DG", "Y", "GATE", "PD", "DT", "ISNS", "VTP", "VIN", "VSS"]),
+        Instance("cm", miller, ["Y", "GATE"])])
 
 
 def tails(name="tails"):
@@ -148,7 +200,7 @@ def comp(name="comp", scheme="miller"):
 # ------------------------------------------------------------------------------
 
 
-def ldo_fvf(name="ldo_fvf", scheme="miller"):
+def ldo_fvf(name="ldo_fvf", scheme="ff"):
     from .bias import bias
 
     ends = {"miller": ("GATE", "VOUT"), "vin": ("GATE", "VIN"), "ff": ("SENSE", "FB")}
@@ -157,7 +209,8 @@ def ldo_fvf(name="ldo_fvf", scheme="miller"):
     first, second = ends[scheme]
     return Block(name=name, ports=list(PORTS), instances=[
         Instance("bias", bias(f"{name}_bias"), ["VBP", "VBN", "VTP", "READY", "VIN", "VSS"]),
-        Instance("ea", ea(f"{name}_ea"), ["VREF", "FB", "TAIL", "GATE", "VIN", "VSS"]),
+        Instance("ea", ea(f"{name}_ea", driver=True),
+                 ["VREF", "FB", "TAIL", "GATE", "VTP", "ISNS", "VIN", "VSS"]),
         Instance("tails", tails(f"{name}_tails"),
                  ["TAIL", "VTP", "ISNS", "BOOST", "VIN", "VSS"]),
         Instance("pass", pass_device(f"{name}_pass"), ["GATE", "VOUT", "ISNS", "VIN"]),

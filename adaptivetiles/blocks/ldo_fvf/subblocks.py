@@ -120,7 +120,7 @@ def registry():
     """Every block and sub-block that 'adaptivetiles block' builds, by name."""
     from . import bias, ldo
     found = dict(SUBBLOCKS)
-    found.update({"bias": bias.bias, "ea": ldo.ea, "tails": ldo.tails, "pass": ldo.pass_device,
+    found.update({"bias": bias.bias, "ea": ldo.ea, "gate_driver": ldo.gate_driver, "tails": ldo.tails, "pass": ldo.pass_device,
                   "divider": ldo.divider, "comp": ldo.comp, "ldo_fvf": ldo.ldo_fvf})
     return found
 

@@ -161,6 +161,9 @@ The regulator itself is built the same way, as a block of its sub-blocks
 
     adaptivetiles block ldo_fvf -o build/ldo_fvf
 
+The `ea` block contains the gate driver, which `adaptivetiles block
+gate_driver` builds alone; `ldo.ea(driver=False)` leaves it out.
+
 `make block` builds it and each sub-block from source, and
 `signoff/ldo_fvf.toml` holds it to the locked rows on its reference netlist
 until its layout exists. `doc/ldo_fvf.rst` is its datasheet.
