@@ -36,10 +36,17 @@ if abs(error) > 3
   quit 1
 end
 
-ac dec 40 0.1 100meg
+ac dec 20 1m 100meg
 let loop = -v(vout) / v(sense)
 let gain = db(loop)
 let phase = 180 / pi * cph(loop)
+
+* A loop that starts away from 0 deg feeds back positively at DC
+let start = phase[0]
+if abs(start) > 45
+  echo "Error: the loop gain starts at $&start deg at 1 mHz, not near 0 deg"
+  quit 1
+end
 
 * crossover: first fall of the gain through 0 dB
 let size = length(gain)
@@ -56,7 +63,7 @@ while index < size - 1
   let index = index + 1
 end
 if cross < 0
-  echo "Error: the loop gain never falls through 0 dB between 0.1 Hz and 100 MHz"
+  echo "Error: the loop gain never falls through 0 dB between 1 mHz and 100 MHz"
   quit 1
 end
 let share = gain[cross] / (gain[cross] - gain[cross + 1])
@@ -84,6 +91,8 @@ if turn < 0
 else
   let margin = -gain[turn]
 end
+
+meas ac t100k_db find gain at=100e3
 
 echo "pm_deg = $&pm"
 echo "ugf_khz = $&ugf_khz"

@@ -45,7 +45,7 @@ in the following table.
      - high
      - A tail of 0.5 to 1% of the load gives the amplifier 0.5 to 1 uA at 100 uA of load, enough to move the pass gate within 6 to 12 us. The undershoot stays near 30 to 60 mV without any boost, and the faults that shrink the boost mirror or open Ccap pass the row uncaught.
      - Boost-off undershoot is a design figure of the loop study at every corner. Scheme A (fixed 60 nA tail up to about 1 mA, Miller-type Rc and Cc, tail added above a load threshold) is preferred where it meets the other rows. If no scheme leaves the row to the boost, both undershoot faults are listed as misses with the analysis, and the design is not weakened.
-     - Nothing yet. The loop study at build step 6 (``adaptivetiles:study:loop``), and the fault entries at step 7 (``faults:boost_mirror_shrink``, ``faults:ccap_open``).
+     - Run, and the row does not depend on the boost. ``studies/loop`` (section 5) gives 20.9 to 23.8 mV of undershoot with scheme C at ``tt``, ``ss_cold`` and ``ff_hot``, equal with the boost held off and enabled. Scheme A moves by 5 mV and fails the margin rows. Both undershoot faults are listed as misses (``misses:undershoot_without_boost``), and the fault entries come at step 7 (``faults:boost_mirror_shrink``, ``faults:ccap_open``).
    * - R3
      - high
      - The user's ``--ratio 1:4 --pattern ABBBBA`` holds two A and four B letters. Read as one unit per letter this is 1:2, so the command either exits 2 or draws a mirror that fails its ratio testbench.
@@ -60,12 +60,12 @@ in the following table.
      - medium
      - The first loop model takes the amplifier Gm at the weak-inversion limit (gm/ID of 30 per volt) at 12 uA per device, five to seven times what an ``eapair``-sized pair gives there. It also leaves 0.3 to 0.5 pF off the 1 MOhm divider tap. Together these drop the margin at 5 mA from 66 to about 28 deg, and the feed-forward lead loses 5 to 11 deg.
      - The loop study of the sized circuit takes Gm and output resistance from the gm/ID tables at each corner, includes the tap capacitance, and records phase margin, T at 100 kHz, PSRR and boost-off undershoot at every corner and load.
-     - Nothing yet. The gm/ID tables at build step 5 (``adaptivetiles:gmid:tables``) and the loop study at step 6 (``adaptivetiles:study:loop``), then the ``ldo_fvf:spec:pm_boost_off`` and ``ldo_fvf:spec:pm_boost_on`` rows.
+     - Run on the block's schematic, with its devices and the tap capacitance in place. ``studies/loop`` measures every scheme at seven corners and seven loads, and ``benches/loop.sp`` runs the rows ``pm_boost_off`` (49.5 deg at least) and ``pm_boost_on`` (66 deg at least) at every corner in ``signoff run``. ``tests/test_loop.py`` checks the margin against an inductor break and the crossover against a hand figure from the pass gm and Cout.
    * - R6
      - medium
      - At 100 kHz the 1 uF load is 1.59 Ohm, so 40 dB of PSRR allows 6.3 mS from VIN to VOUT. With the pass gate following only half of VIN and a pass gm of 40 to 60 mS, the loop needs abs(1+T) of 3 to 5 at 100 kHz. The margins above leave PSRR within 3 dB of the limit or below it.
      - The amplifier output is referred to VIN at 100 kHz (cascoded NMOS sink or Cc to VIN), and the loop study records PSRR at ``ss_cold``, ``ss_hot`` and ``sf`` before layout.
-     - In part. The sizing report ``doc/ldo_sizing.rst`` gives a pass gm of 26.6 mS at ``ss_cold`` for 5 mA, so a gate that follows half of VIN needs abs(1+T) of 2.37 at 100 kHz and leaves 0.5 dB against an assumed T of 2.3 (``misses:psrr_half_vin_margin``), while a gate that follows VIN with a gain of 0.95 needs 0.53. The loop study at build step 6 (``adaptivetiles:study:loop``) and the ``ldo_fvf:spec:psrr_100k`` row follow.
+     - Run, and failing. ``benches/psrr.sp`` gives 35.5 to 36.4 dB at 100 kHz and 5 mA at the seven corners with scheme C, and schemes A and B give less (``studies/loop`` section 4, ``ldo_fvf:spec:psrr_100k/schematic``). Five attempts are recorded there.
    * - R7
      - medium
      - At ``ff_hot`` with no load the pass may carry only the 340 nA of the divider. With L 0.35 um and an amplifier output that stops 0.15 V below VIN, the pass conducts 0.75 to 2.2 uA. The amplifier output device leaves saturation and VOUT drifts up where ``vout_err_hi`` is judged.
@@ -141,22 +141,22 @@ listed in the following table with what covers each today.
      - critical
      - A source follower loses a VGS at one end of the swing. At ``ff_hot`` with no load an nfet follower leaves the gate at 1.23 V, and at ``ss_cold`` with 5 mA a pfet follower cannot pull the gate below 0.56 V.
      - The gate driver is a unity-gain buffer with common-source output devices in a local loop.
-     - Built, swing tested. The ``ea`` block takes the driver as a parameter (``gate_driver`` in ``adaptivetiles/blocks/ldo_fvf/ldo.py``): a ``pfet_01v8_lvt`` pair, an nfet pull-down and a pfet pull-up, both common-source, in a unity-gain loop. ``tests/test_ldo.py::test_driver_follows_and_swings_to_the_rails`` holds the gate within 5 mV of its input from 0.2 to 1.2 V and within 0.1 V of each rail at ``tt``, ss, ff, sf and fs (1.4 mV and 53 mV at worst). The gate swing in the block and the driver's own margin come with the loop study (``adaptivetiles:study:loop``).
+     - Built and run. The ``ea`` block takes the driver as a parameter (``gate_driver`` in ``adaptivetiles/blocks/ldo_fvf/ldo.py``): a ``pfet_01v8_lvt`` pair, an nfet pull-down and a pfet pull-up, both common-source, in a unity-gain loop. ``tests/test_ldo.py::test_driver_follows_and_swings_to_the_rails`` holds the gate within 5 mV of its input from 0.2 to 1.2 V and within 0.1 V of each rail at ``tt``, ss, ff, sf and fs (1.4 mV and 53 mV at worst). In the block the gate sits at 0.212 V at ``ss_cold`` and 5 mA and 0.49 V below VIN at ``ff_hot`` with no load, and the driver's own loop holds 64.9 to 77.0 deg (``studies/loop`` section 3).
    * - C2
      - high
      - Fractions of the load current sized at 5 mA give 25 to 35 deg at 300 uA and 1 mA, and a live adaptive sink forms a positive local loop of gain 0.42 at 1 mA.
      - Fractions sized over the whole load range, the tap pole cancelled, every local loop's gain recorded.
-     - Not built yet. The loop study at step 6 (``adaptivetiles:study:loop``).
+     - In part. ``studies/loop`` adds loads of 300 uA and 2 mA, where scheme C's margin is lowest (48.2 deg at ``ss_cold`` and 300 uA), sizes the OTA's load tail at twice the sense excess over the whole range, and records the driver's own margin. The ff network across the upper divider half covers the tap pole. The loops through the sense device are not measured on their own (``misses:adaptive_loop_gain``).
    * - C3
      - high
      - With T of 2.3 at 100 kHz and the gate following half of VIN, PSRR at 100 kHz and 5 mA is 37.5 dB against 40 dB.
      - abs(T) of at least 5 at 100 kHz, or a driver whose gain from VIN to the gate is at least 0.95.
-     - In part. ``doc/ldo_sizing.rst`` section 5 needs abs(1+T) of 2.37 with the gate at half of VIN and 0.53 at a gain of 0.95 (``misses:psrr_half_vin_margin``). The loop study follows at step 6.
+     - Run, and failing. With scheme C, abs(T) at 100 kHz is 1.1 to 5.1 dB (against 14 dB) and the gate follows VIN with a gain of 0.74 to 0.89 (against 0.95), so PSRR at 100 kHz is 35.5 dB at ``ss_cold`` (``studies/loop`` section 4, ``ldo_fvf:spec:psrr_100k/schematic``).
    * - C4
      - high
      - Boost current in one driver branch pulls the gate to VSS with FAST high, and at power-up node C starts at 0 V, so the comparator holds the boost on while VOUT rises.
      - Boost into the OTA tail and equally into both driver branches; the ``loop`` deck fails unless VOUT regulates; the detector is held off until the bias is ready.
-     - In part. The ``detector`` block has the READY input (BOOST = SNK and READY, or FAST), and the ``bias`` block raises READY 0.6 to 0.9 ms after the start of a 100 us VIN ramp, after node C has settled at every corner (``studies/bias/README.rst``). The boost goes to the OTA tail only and not into the gate driver, so forcing it on cannot move the gate open-loop. ``benches/loop.sp`` stops with an error unless VOUT is within 3% of 1.2 V at its operating point. The start-up testbench comes with the transient benches.
+     - In part. The ``detector`` block has the READY input (BOOST = SNK and READY, or FAST), and the ``bias`` block raises READY 0.6 to 0.9 ms after the start of a 100 us VIN ramp, after node C has settled at every corner (``studies/bias/README.rst``). The boost goes to the OTA tail only and not into the gate driver, so forcing it on cannot move the gate open-loop. ``benches/loop.sp`` stops with an error unless VOUT is within 3% of 1.2 V at its operating point, and ``tests/test_loop.py`` holds that with VOUT 10% low. The start-up testbench comes with the transient benches.
    * - C5
      - moderate
      - A part with 19.5 mV of comparator mismatch at -40 C rests at a margin of 0.95, so the boost stays on, and no row runs ``iq`` or the rest margin with samples.

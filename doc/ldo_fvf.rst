@@ -13,8 +13,8 @@ ldo_fvf: low-quiescent LDO, schematic
 0.6 V reference, for loads of 0 to 5 mA on 1 uF with 15 mOhm of ESR. A
 current-mirror OTA on a fixed 60 nA tail drives the gate of a ``pfet_01v8``
 pass device through a unity-gain gate driver. A sense copy of the pass device
-adds tail current to the OTA and bias to the driver above about 105 uA of
-load. The FVF filter sees the slope of SENSE through Ccap,
+adds tail current to the OTA and bias to the driver above about 15 uA of
+load. This is scheme C of the loop study (``studies/loop/README.rst``). The FVF filter sees the slope of SENSE through Ccap,
 and its detector switches a boost mirror into the OTA tail while VOUT falls.
 The block is assembled by ``adaptivetiles block ldo_fvf -o build/ldo_fvf``
 from the plans of its sub-blocks, and its reference netlist defines every
@@ -50,23 +50,23 @@ each are listed in the following table.
      - beta multiplier of 10 nA at ``tt`` on a 7.0 MOhm ``res_high_po`` string, start-up kick, READY after about 0.6 to 0.9 ms; outputs VBP (1 nA a W 1 L 4 pfet finger), VTP (10 nA a W 1 L 1 finger) and VBN
      - ``studies/bias/README.rst``
    * - ea
-     - ``pfet_01v8_lvt`` pair of four W 8 L 1 units each on ABBA/BAAB, ``nfet_01v8`` loads and ``pfet_01v8`` mirror of two W 8 L 1 fingers each, and the gate driver
-     - pair offset (``doc/eapair.rst``); the loads were doubled because their mismatch dominated the VOUT error, and they stay in weak inversion up to the load tail at 5 mA
+     - ``pfet_01v8_lvt`` pair of four W 8 L 1 units each on ABBA/BAAB, ``nfet_01v8`` loads and ``pfet_01v8`` mirror of four W 16 L 0.5 fingers each, and the gate driver
+     - pair offset (``doc/eapair.rst``); the loads' length sets the OTA gain near 100 for the phase margin, and their area holds their mismatch (``studies/loop/README.rst`` section 2)
    * - gate driver (in ea)
      - ``pfet_01v8_lvt`` pair of two W 2 L 1 fingers each, ``nfet_01v8`` mirror W 2 L 2, four W 2 L 0.5 nfet pull-down fingers, a pfet pull-up of five VTP fingers (50 nA) and 1/3 of the sense current above the threshold, a tail of two VTP fingers (20 nA) and 1/6 of that current, Cm of 38 MIM units (about 2 pF) from Y to the gate
      - architecture, section 4.4 (scheme C); ``tests/test_ldo.py`` holds it within 1.4 mV of its input from 0.2 to 1.2 V and within 53 mV of either rail at five corners
    * - tails
-     - fixed tail of six VTP fingers (60 nA), load tail above a 100 nA sense threshold, boost mirror of ten W 1 L 0.5 fingers from a switched reference of about 1.7 uA
-     - architecture, section 4.4 (scheme A)
+     - fixed tail of six VTP fingers (60 nA), a load tail of twice the sense current above a 10 nA threshold, boost mirror of ten W 1 L 0.5 fingers from a switched reference of about 1.7 uA
+     - scheme C of the loop study
    * - pass
      - 150 fingers of W 5 L 0.5 (750 um) and a W 0.5 sense finger
      - ``doc/ldo_sizing.rst`` (523 um at ``ss_cold``) with margin for the amplifier's swing
    * - divider
-     - 80 ``res_high_po`` segments of 0.35 by 49.3 um, tapped at 40, ABBA
-     - 4 MOhm, ``doc/res_divider.rst``
+     - 80 ``res_high_po`` segments of 0.35 by 49.3 um, tapped at 40, ABBA, with a trim segment of 32.3 um above them
+     - 4 MOhm, ``doc/res_divider.rst``; the trim raises VOUT by 0.82%, which centres the error between no load and 5 mA
    * - comp
      - 1 MOhm of ``res_high_po`` and 38 MIM units (about 2 pF) across the upper divider half
-     - provisional, until the loop study
+     - scheme C of the loop study
    * - fvf
      - MN1 W 4 L 1, MN2 W 1 L 1, MP1 two W 1 L 4 fingers, Ccap of 94 units (5 pF)
      - ``studies/fvf/README.rst``, ``doc/ldo_sizing.rst`` section 6
@@ -80,24 +80,24 @@ each are listed in the following table.
 The current that each sub-block draws from VIN at zero load is listed in the
 following table. It comes from ``ldo.branch_deck`` (each sub-block fed
 through its own 0 V source, run by ``tests/test_ldo.py``), at 1.8 V and
-27 C, where VOUT sits at 1.2026 V.
+27 C, where VOUT sits at 1.2108 V.
 
 ==========  ==========
 Sub-block   Current, nA
 ==========  ==========
 bias        32.1
-ea          149.5
+ea          155.0
 tails       76.5
-pass        303.4
+pass        302.9
 fvf         2.0
 detector    20.8
-total       584.3
+total       589.4
 ==========  ==========
 
 The pass device carries the 300 nA of the divider, which is the largest
 branch. The ``tails`` current is the 60 nA tail and the 10 nA threshold
-source. The ``ea`` current is the OTA's output mirror and the driver's 20 nA
-tail and 50 nA pull-up.
+source, and the load tail is off at zero load. The ``ea`` current is the
+OTA's output mirror and the driver's 20 nA tail and 50 nA pull-up.
 
 4. Results on the schematic
 ===========================
@@ -111,25 +111,28 @@ signoff/ldo_fvf.toml`` on the reference netlist, and the DC error from
 =======  ========  ====================  ====================
 Corner   iq, uA    highest error, %      lowest error, %
 =======  ========  ====================  ====================
-tt       0.584     +0.215                -0.495
-ss_cold  0.470     +0.179                -0.512
-ss_hot   0.550     +0.243                -0.527
-ff_cold  0.620     +0.209                -0.441
-ff_hot   0.719     +0.272                -0.478
-sf       0.567     +0.202                -0.553
-fs       0.598     +0.231                -0.452
+tt       0.589     +0.907                -0.650
+ss_cold  0.471     +0.869                -0.529
+ss_hot   0.555     +0.934                -0.740
+ff_cold  0.624     +0.881                -0.494
+ff_hot   0.730     +0.952                -0.768
+sf       0.571     +0.901                -0.727
+fs       0.604     +0.915                -0.611
 =======  ========  ====================  ====================
 
 Every corner holds ``iq`` below the specification's 1.5 uA with at least
-2.0 times margin. The DC error stays within 0.56% without mismatch. With 30
-mismatch samples at ``tt``, ``signoff run`` gives 2.24% for ``vout_err_hi``
-and -2.78% for ``vout_err_lo`` at 3 sigma, against 3%. The offset of the
-loads dominated, and doubling them moved these from 2.72% and -3.03%. An
-earlier sizing with pair units of W 4 L 0.5 gave 3.55% and -3.72%.
+2.0 times margin. The DC error stays within 0.96% without mismatch. The OTA
+gain of about 100 that the phase margin needs leaves the error 1.5% lower at
+5 mA than at no load, and the divider's trim centres that range. With 30
+mismatch samples at ``tt``, ``signoff run`` gives 2.43% for ``vout_err_hi``
+and -2.75% for ``vout_err_lo`` at 3 sigma, against 3%. Before the trim,
+with the same loads and tail, they were 1.61% and -3.56%. With the earlier
+OTA loads of W 8 L 1 um, whose gain of about 700 failed the margin, they were
+2.24% and -2.78%.
 
 Two own rows of ``signoff/ldo_fvf.toml`` run 30 mismatch samples at each of
 the seven corners. ``iq_sampled`` holds every sample below 1.5 uA (0.43 to
-0.82 uA), and ``rest_margin`` holds the detector's rest margin inside the
+0.84 uA), and ``rest_margin`` holds the detector's rest margin inside the
 block above 0 at 3 sigma (0.57 at ``ss_cold`` at worst), both from the
 same ``signoff run``. They are stretch rows, printed but not gating, because
 an own row fails while the block has no layout and the locked list of open
@@ -138,10 +141,13 @@ runs (``signoff sim signoff/ldo_fvf.toml iq --schematic --samples 30``, and
 the same for ``detector``), about 4.7 s of one core a run, so about 8
 minutes each on a two-core machine.
 
-The loop bench ``benches/loop.sp`` runs on the schematic too. With the
-provisional compensation, the phase margin with the boost held off falls to
--19.9 deg at ``sf`` and 100 uA, and 19 of 35 loads and corners are below
-40 deg. The loop study sets the compensation. The other locked rows have no
+The loop and PSRR benches run on the schematic at every corner in the same
+``signoff run``. The phase margin is at least 49.5 deg with the boost held
+off (``ss_cold``, 1 mA) and 66 deg with it forced on, over loads of 1 uA to
+5 mA. PSRR at 100 kHz and 5 mA is 35.5 to 36.4 dB against the 40 dB row, and
+36.6 to 41.1 dB at 1 MHz against the 50 dB stretch row. The loop study
+(``studies/loop/README.rst``) gives the margins at every load, the choice of
+scheme C and the attempts at the PSRR row. The transient rows have no
 testbench yet and stand in ``signoff/pending``.
 
 The simulator runs the kit's models in HSPICE compatibility mode under

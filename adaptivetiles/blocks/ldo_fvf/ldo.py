@@ -25,13 +25,16 @@ PASS = {"finger": 5.0, "length": 0.5, "fingers": 150, "rows": 5, "sense_w": 0.5}
 # The pair's offset is VOUT's error one to one, so its units are four times
 # eapair_lvt's area (sigma of 2.7 mV against 5.4 mV, doc/eapair.rst); the
 # loads are wide enough to stay in weak inversion with the load tail at 5 mA.
-EA = {"pair": (8.0, 1.0), "load": ("nfet_01v8", 8.0, 1.0), "mirror": ("pfet_01v8", 8.0, 1.0)}
+EA = {"pair": (8.0, 1.0), "load": ("nfet_01v8", 16.0, 0.5), "mirror": ("pfet_01v8", 16.0, 0.5)}
 TAILS = {"fixed_fingers": 6, "unit": ("pfet_01v8", 1.0, 1.0),
          "sense_mirror": ("nfet_01v8", 1.0, 1.0), "sense_pmirror": ("pfet_01v8", 1.0, 1.0),
-         "threshold_fingers": 10,                 # 100 nA of sense, about 105 uA of load
+         "threshold_fingers": 1,                  # 10 nA of sense, about 15 uA of load
+         "load_fingers": 2,                       # load tail over the sense excess
          "boost_ref": ("pfet_01v8", 1.0, 0.5), "boost_fingers": 10,
          "switch": ("nfet_01v8", 0.42, 0.5), "boost_r_segments": 12}
-DIVIDER = {"dev": "res_high_po", "w": 0.35, "l": 49.3, "segments": 80, "tap": 40}
+# The trim segment above the string raises VOUT by 0.82%, which centres the
+# error between no load (+0.1%) and 5 mA (-1.6%) at the seven corners.
+DIVIDER = {"dev": "res_high_po", "w": 0.35, "l": 49.3, "segments": 80, "tap": 40, "trim_l": 32.3}
 # Gate driver of scheme C. The fixed part runs from VTP, 10 nA a finger; the
 # load part copies the sense current above the tails' threshold through one
 # nfet and a pfet diode of six fingers.
@@ -40,7 +43,18 @@ DRIVER = {"pair": (2.0, 1.0), "mirror": ("nfet_01v8", 2.0, 2.0), "output": ("nfe
           "pullup_fingers": 5, "copy": ("nfet_01v8", 1.0, 1.0), "diode_fingers": 6,
           "tail_share": 1, "pullup_share": 2, "miller_units": 38}
 COMP = {"units": 38, "r_segments": 20}        # about 2 pF and 1 MOhm until the loop study
-SCHEMES = ("miller", "vin", "ff")
+CONNECTIONS = ("miller", "vin", "ff")
+
+# Compensation schemes of the loop study (studies/loop/README.rst). A keeps the
+# paper's fixed tail with a threshold and Miller Rc and Cc, B a tail of about
+# 0.5% of the load with Rc and Cc across the upper divider half, and C adds the
+# gate driver to B's network with a tail of about 0.13% of the load.
+SCHEMES = {
+    "A": {"driver": False, "comp": "miller", "threshold_fingers": 10, "load_fingers": 1},
+    "B": {"driver": False, "comp": "ff", "threshold_fingers": 1, "load_fingers": 8},
+    "C": {"driver": True, "comp": "ff", "threshold_fingers": 1, "load_fingers": 2},
+}
+SCHEME = "C"
 
 
 # ------------------------------------------------------------------------------
@@ -68,7 +82,7 @@ def ea(name="ea", driver=True):
         "E": Unit(mk, mw, ml, "X", "X", "VIN", "VIN"),       # pfet mirror diode
         "F": Unit(mk, mw, ml, "OUT", "X", "VIN", "VIN"),     # A sources into OUT
     }
-    loads = array(units, "CABDDBAC/EFFE", dummies=1, ports=["DA", "DB", "OUT", "VIN", "VSS"],
+    loads = array(units, "CABDDBACCABDDBAC/EFFEEFFE", dummies=1, ports=["DA", "DB", "OUT", "VIN", "VSS"],
                   name=f"{name}_loads")
     instances = [Instance("pair", inputs, ["DA", "DB", "INP", "INN", "TAIL", "VIN"])]
     if not driver:
@@ -120,8 +134,10 @@ def gate_driver(name="driver"):
         Instance("cm", miller, ["Y", "GATE"])])
 
 
-def tails(name="tails"):
+def tails(name="tails", threshold_fingers=None, load_fingers=None):
     """Fixed tail, tail added above a load threshold, and the switched boost tail."""
+    threshold = TAILS["threshold_fingers"] if threshold_fingers is None else threshold_fingers
+    load = TAILS["load_fingers"] if load_fingers is None else load_fingers
     uk, uw, ul = TAILS["unit"]
     nk, nw, nl = TAILS["sense_mirror"]
     pk, pw, pl = TAILS["sense_pmirror"]
@@ -148,7 +164,7 @@ def tails(name="tails"):
         "L": Unit(bk, bw, bl, "BG", "BOOST", "VIN", "VIN"),
     }
     fixed = TAILS["fixed_fingers"]
-    pattern = ("A" * fixed + "B" + "/" + "C" + "D" * TAILS["threshold_fingers"] + "EF" + "/" + "GH"
+    pattern = ("A" * fixed + "B" + "/" + "C" + "D" * threshold + "EF" + "/" + "G" + "H" * load
                + "/" + "LI" + "J" * TAILS["boost_fingers"] + "/" + "K")
     devices = array(units, pattern, dummies=1,
                     ports=["TAIL", "VTP", "ISNS", "BOOST", "BG", "BR", "VIN", "VSS"],
@@ -178,15 +194,20 @@ def pass_device(name="pass"):
 
 
 def divider(name="divider"):
-    return res_string(dev=DIVIDER["dev"], w=DIVIDER["w"], l=DIVIDER["l"],
-                      segments=DIVIDER["segments"], taps=(DIVIDER["tap"],), pattern="ABBA",
-                      dummies=1, name=name)
+    string = res_string(dev=DIVIDER["dev"], w=DIVIDER["w"], l=DIVIDER["l"],
+                        segments=DIVIDER["segments"], taps=(DIVIDER["tap"],), pattern="ABBA",
+                        dummies=1, name=f"{name}_string")
+    trim = res_string(dev=DIVIDER["dev"], w=DIVIDER["w"], l=DIVIDER["trim_l"], segments=1,
+                      dummies=1, name=f"{name}_trim")
+    return Block(name=name, ports=["HI", "T1", "LO", "VSS"], instances=[
+        Instance("trim", trim, ["HI", "TOP", "VSS"]),
+        Instance("string", string, ["TOP", "T1", "LO", "VSS"])])
 
 
 def comp(name="comp", scheme="miller"):
     """Rc in series with Cc; miller from the gate to VOUT, vin to VIN, ff across the upper divider half."""
-    if scheme not in SCHEMES:
-        raise PlanError(f"compensation scheme '{scheme}' is not one of {', '.join(SCHEMES)}")
+    if scheme not in CONNECTIONS:
+        raise PlanError(f"compensation '{scheme}' is not one of {', '.join(CONNECTIONS)}")
     cap = cap_array(w=5.0, l=5.0, units=COMP["units"], name=f"{name}_cc")
     resistor = res_string(dev="res_high_po", w=0.35, l=49.3, segments=COMP["r_segments"],
                           dummies=1, name=f"{name}_rc")
@@ -200,22 +221,29 @@ def comp(name="comp", scheme="miller"):
 # ------------------------------------------------------------------------------
 
 
-def ldo_fvf(name="ldo_fvf", scheme="ff"):
+def ldo_fvf(name="ldo_fvf", scheme=SCHEME):
     from .bias import bias
 
+    if scheme not in SCHEMES:
+        raise PlanError(f"compensation scheme '{scheme}' is not one of {', '.join(SCHEMES)}")
+    chosen = SCHEMES[scheme]
     ends = {"miller": ("GATE", "VOUT"), "vin": ("GATE", "VIN"), "ff": ("SENSE", "FB")}
-    if scheme not in ends:
-        raise PlanError(f"compensation scheme '{scheme}' is not one of {', '.join(ends)}")
-    first, second = ends[scheme]
+    first, second = ends[chosen["comp"]]
+    if chosen["driver"]:
+        amplifier = Instance("ea", ea(f"{name}_ea", driver=True),
+                             ["VREF", "FB", "TAIL", "GATE", "VTP", "ISNS", "VIN", "VSS"])
+    else:
+        amplifier = Instance("ea", ea(f"{name}_ea", driver=False),
+                             ["VREF", "FB", "TAIL", "GATE", "VIN", "VSS"])
     return Block(name=name, ports=list(PORTS), instances=[
         Instance("bias", bias(f"{name}_bias"), ["VBP", "VBN", "VTP", "READY", "VIN", "VSS"]),
-        Instance("ea", ea(f"{name}_ea", driver=True),
-                 ["VREF", "FB", "TAIL", "GATE", "VTP", "ISNS", "VIN", "VSS"]),
-        Instance("tails", tails(f"{name}_tails"),
+        amplifier,
+        Instance("tails", tails(f"{name}_tails", chosen["threshold_fingers"],
+                                chosen["load_fingers"]),
                  ["TAIL", "VTP", "ISNS", "BOOST", "VIN", "VSS"]),
         Instance("pass", pass_device(f"{name}_pass"), ["GATE", "VOUT", "ISNS", "VIN"]),
         Instance("divider", divider(f"{name}_divider"), ["SENSE", "FB", "VSS", "VSS"]),
-        Instance("comp", comp(f"{name}_comp", scheme), [first, second, "VSS"]),
+        Instance("comp", comp(f"{name}_comp", chosen["comp"]), [first, second, "VSS"]),
         Instance("fvf", subblocks.fvf(f"{name}_fvf"), ["SENSE", "C", "VBN", "VBP", "VIN", "VSS"]),
         Instance("detector", subblocks.detector(f"{name}_detector"),
                  ["C", "VBP", "CMP", "CMP", "READY", "FAST", "BOOST", "VIN", "VSS"]),

@@ -168,6 +168,12 @@ gate_driver` builds alone; `ldo.ea(driver=False)` leaves it out.
 `signoff/ldo_fvf.toml` holds it to the locked rows on its reference netlist
 until its layout exists. `doc/ldo_fvf.rst` is its datasheet.
 
+The studies behind the design are kept with their decks and reports in
+`studies/`: the FVF filter against its equation (`studies/fvf`), the
+detector's trip delay (`studies/detector`), the bias start-up
+(`studies/bias`) and the loop study of compensation schemes A, B and C
+(`studies/loop`), each run as its report states.
+
 ## 6. gm/ID tables
 
 `make gmid` (or `adaptivetiles gmid build`) sweeps `nfet_01v8`, `pfet_01v8`,
