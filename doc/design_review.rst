@@ -80,7 +80,7 @@ in the following table.
      - medium
      - About 500 runs, 42 of them transients of a 1 uF regulator at 0.5 to 3 minutes each, plus three fault copies, put CI at 51 to 105 minutes against its 60.
      - The mismatch rows sweep line and load inside each run (210 runs instead of 420), the load step keeps only the rising edge, start-up stops just past 2 ms and the stretch aggressor runs at three corners. Testbench times are measured on 2 cores at build step 6, before the faults are added.
-     - Nothing yet. Timed runs at build step 6, recorded in the loop study report (``adaptivetiles:study:loop``), then the CI duration from step 7 on.
+     - Run, and over. ``doc/ldo_fvf.rst`` section 6 times every bench with one thread: the schematic sign-off needs about 32 minutes on two cores, and the extracted one with its fault copies is estimated at 64 minutes without the layout checks (``misses:ci_budget_extracted``). The two sampled own rows share one run a sample, and the line step and start-up run once a corner.
    * - R10
      - medium, in part rejected
      - The plan was read as leaving locked pending rows with nothing failing under them at early steps, with no way to list a row again once it was dropped.
@@ -114,7 +114,7 @@ following table.
      - high
      - Settling is judged against a final VOUT that may not have settled. The ``loadstep`` run ends about 60 us after the edge. An 80 mV dip whose bottom falls about 20 us after the edge and recovers with a 100 us time constant is still 54 mV low at 60 us (1.146 V). The 3% band around 1.146 V (1.112 V to 1.180 V) is entered about 4 us after the edge on the way down and the dip never leaves it, so the testbench reports about 4 us. Against 1.2 V the true settling is about 100 us, twice the specification's 50 us. With the recovery counted from the edge instead, VOUT at 60 us is 44 mV low and the true settling about 80 us, which still fails.
      - The final VOUT is taken from a separate DC operating point at 5 mA, and VOUT must stay within 3% of it from 50 us to the end of the run.
-     - Not built yet. Listed as ``misses:loadstep_final_value``, covered when the ``loadstep`` testbench is written at build step 6.
+     - Built. ``benches/loadstep.sp`` takes the final VOUT from a separate operating point at 5 mA and reports the last time VOUT is outside 3% of it, or the whole run where it ends outside. ``tests/test_transient.py`` holds the case of this row (80 mV recovering with 100 us) above 50 us, a recovery of 20 us within 1 us, and a run that ends outside the band at the run's length.
    * - S3
      - high
      - The sub-nA output current of the comparator can use up the undershoot time. Once MN2 cuts off, only the pfet source (half the MP1 current, 1 nA typical and below 0.8 nA at ``ss_cold`` with a PTAT bias) charges the comparator output. 20 fF of gate, drain and wiring capacitance takes 20 us to reach 0.8 V, and at 4.9 mV/us VOUT is then about 100 mV low before the boost starts. The schematic without wiring capacitance can pass, and the failure appears only after layout.
@@ -156,7 +156,7 @@ listed in the following table with what covers each today.
      - high
      - Boost current in one driver branch pulls the gate to VSS with FAST high, and at power-up node C starts at 0 V, so the comparator holds the boost on while VOUT rises.
      - Boost into the OTA tail and equally into both driver branches; the ``loop`` deck fails unless VOUT regulates; the detector is held off until the bias is ready.
-     - In part. The ``detector`` block has the READY input (BOOST = SNK and READY, or FAST), and the ``bias`` block raises READY 0.6 to 0.9 ms after the start of a 100 us VIN ramp, after node C has settled at every corner (``studies/bias/README.rst``). The boost goes to the OTA tail only and not into the gate driver, so forcing it on cannot move the gate open-loop. ``benches/loop.sp`` stops with an error unless VOUT is within 3% of 1.2 V at its operating point, and ``tests/test_loop.py`` holds that with VOUT 10% low. The start-up testbench comes with the transient benches.
+     - In part. The ``detector`` block has the READY input (BOOST = SNK and READY, or FAST), and the ``bias`` block raises READY 0.6 to 0.9 ms after the start of a 100 us VIN ramp, after node C has settled at every corner (``studies/bias/README.rst``). The boost goes to the OTA tail only and not into the gate driver, so forcing it on cannot move the gate open-loop. ``benches/loop.sp`` stops with an error unless VOUT is within 3% of 1.2 V at its operating point, and ``tests/test_loop.py`` holds that with VOUT 10% low. ``benches/startup.sp`` prints when READY last rises and the highest BOOST before it. READY rises 597 to 882 us after the ramp starts, after VOUT has settled at every corner, and BOOST stays below 0.48 V until then, so start-up overshoots by 0.84% at most (``doc/ldo_fvf.rst`` section 5).
    * - C5
      - moderate
      - A part with 19.5 mV of comparator mismatch at -40 C rests at a margin of 0.95, so the boost stays on, and no row runs ``iq`` or the rest margin with samples.

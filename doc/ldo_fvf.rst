@@ -147,11 +147,104 @@ off (``ss_cold``, 1 mA) and 66 deg with it forced on, over loads of 1 uA to
 5 mA. PSRR at 100 kHz and 5 mA is 35.5 to 36.4 dB against the 40 dB row, and
 36.6 to 41.1 dB at 1 MHz against the 50 dB stretch row. The loop study
 (``studies/loop/README.rst``) gives the margins at every load, the choice of
-scheme C and the attempts at the PSRR row. The transient rows have no
-testbench yet and stand in ``signoff/pending``.
+scheme C and the attempts at the PSRR row. The transient rows follow in
+section 5.
 
 The simulator runs the kit's models in HSPICE compatibility mode under
 ``signoff``. One early mismatch sample settled at a second operating point
 there (VOUT at VIN, 2.8 mA drawn) where the plain mode did not. The cause was
 the boost mirror's gate, which floated while the boost was off, and a device
 now holds it at VIN.
+
+5. Transient results on the schematic
+=====================================
+
+The transient rows at every corner are listed in the following table, from
+the same ``signoff run signoff/ldo_fvf.toml`` on the reference netlist.
+``benches/loadstep.sp`` steps the load from 100 uA to 5 mA in 1 us at 10 us
+and runs 60 us past the edge. Its settling time is the last time VOUT is
+outside 3% of the VOUT of a separate 5 mA operating point, counted from the
+start of the edge, or the whole run where VOUT ends outside. ``startup.sp``
+ramps VIN from 0 to ``{vdd}`` in 100 us and runs to 2.05 ms, and
+``linestep.sp`` steps VIN over 1.6 V to 1.95 V and back at 5 mA, starting
+from the end nearer the corner's supply.
+
+=======  =================  ============  ============  ============  ==========
+Corner   Undershoot, mV     Settling, us  Start-up, us  Overshoot, %  Line, %
+=======  =================  ============  ============  ============  ==========
+tt       23.0               0             126.5         0.80          0.38
+ss_cold  23.8               0             173.5         0.74          0.32
+ss_hot   35.0               0             150.5         0.79          0.25
+ff_cold  13.5               0             113.4         0.79          0.48
+ff_hot   20.9               0             111.0         0.84          0.43
+sf       29.1               0             163.5         0.77          0.32
+fs       18.6               0             113.6         0.82          0.39
+=======  =================  ============  ============  ============  ==========
+
+VOUT never leaves the 3% band after the load step, so the settling time is
+0 at every corner. The undershoot does not depend on the boost
+(``studies/loop/README.rst`` section 5). At start-up the bias raises READY
+597 to 882 us after the ramp begins, well after VOUT has settled, and BOOST
+stays below 0.48 V until then (``signoff sim signoff/ldo_fvf.toml startup
+--schematic``, figures ``ready_us`` and ``boost_before_ready_v``).
+
+6. Run time of the sign-off
+===========================
+
+The run time of one simulation of each bench is listed in the following
+table, measured on this machine with one ngspice thread at ``tt`` on the
+reference netlist. A mismatch sample takes longer than a nominal run because
+the kit expands its mismatch parameters for each of the 1087 device
+instances (7.3 s of the 10.6 s of a ``detector`` sample). The count is the
+runs of one ``signoff run signoff/ldo_fvf.toml``.
+
+==========  =====================  ==========  ======  ===========
+Bench       Deck's run             s per run   Runs    CPU, s
+==========  =====================  ==========  ======  ===========
+iq          operating point        3.9         7       27
+detector    two operating points,  10.6        210     2226
+            30 samples
+dcreg       DC sweep, 30 samples   11.3        30      340
+loop        AC, 20 points a        7.5         70      525
+            decade, 1 mHz to
+            100 MHz
+psrr        AC, 100 kHz to 1 MHz   5.7         7       40
+loadstep    71 us, 50 ns steps     30.6        7       214
+linestep    110 us, 50 ns steps    26.8        7       188
+startup     2.05 ms, 1 us steps    44.5        7       312
+total                                          345     3872
+==========  =====================  ==========  ======  ===========
+
+On a two-core machine the schematic sign-off therefore takes about
+32 minutes. The whole ``signoff run`` took 7 minutes on this eight-core
+machine, with 53 minutes of CPU time.
+
+The extracted sign-off is expected to cost about the same per run. A
+mismatch sample of the ``detector`` bench in ``signoff/ldo_parts.toml`` took
+2.02 s on the extracted fvf and detector and 2.06 s on their schematics. The
+expected two-core CI duration of the full extracted sign-off is estimated in
+the following table, with a quarter added to every simulation for the
+parasitics of the larger block.
+
+=============================================  ===========
+Part                                           Minutes
+=============================================  ===========
+set-up, ``make tiles parts block``, pytest     16
+``signoff/tiles.toml`` and ``ldo_parts.toml``
+``ldo_fvf`` simulations (3872 s, plus 25%,     40
+over two cores)
+DRC, LVS and extraction of ``ldo_fvf``         not measured
+two fault copies, each rebuilt with ``make     8
+block`` and running the 7 ``loadstep`` runs
+of its row
+total without the layout checks                64
+=============================================  ===========
+
+This is over the 60 minutes of CI, so the extracted sign-off needs about a
+fifth less simulation before the layout step. The ``detector`` bench's 210
+mismatch samples are 58% of it, and most of each sample is the expansion of
+the kit's mismatch parameters for the 478 MIM units and 609 other device
+instances. Writing the dummy and parallel unit devices of the netlist with a
+multiplier is the first candidate. The gap stands in ``signoff/pending``
+(``misses:ci_budget_extracted``). The first line of the table comes from the
+two-core CI run named in the closing note of this change.

@@ -47,17 +47,18 @@ def workdir(tmp_path):
     return tmp_path
 
 
-def bench_deck(bench, dut, corner="tt", vdd=1.8, temp=27):
+def bench_deck(bench, dut, corner="tt", vdd=1.8, temp=27, models=True):
     """A standalone deck: the bench with the models, supply and cells that signoff adds.
 
-    dut is one netlist file, or a list of them for a bench of several cells."""
+    dut is one netlist file, or a list of them for a bench of several cells.
+    A stand-in of ideal elements needs no models."""
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech",
                        "combined", "sky130.lib.spice")
     with open(os.path.join(ROOT, "benches", bench)) as stream:
         title, _, body = stream.read().partition("\n")
     duts = [dut] if isinstance(dut, (str, os.PathLike)) else list(dut)
-    head = [title, f".lib {lib} {corner}", f".param vdd={vdd}", f".temp {temp}",
-            *(f".include {path}" for path in duts)]
+    head = [title, *([f".lib {lib} {corner}"] if models else []), f".param vdd={vdd}",
+            f".temp {temp}", *(f".include {path}" for path in duts)]
     return "\n".join(head) + "\n" + body
 
 

@@ -135,7 +135,8 @@ def stand_in(folder, line, load):
 
 
 def dcreg(folder, line, load):
-    result = run_ngspice(bench_deck("dcreg.sp", stand_in(folder, line, load)), str(folder))
+    result = run_ngspice(bench_deck("dcreg.sp", stand_in(folder, line, load), models=False),
+                         str(folder))
     return figures(result.stdout)
 
 

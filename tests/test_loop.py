@@ -51,8 +51,8 @@ def stand_in(folder, gain, pole1, pole2):
     return [str(params), os.path.join(CASES, "loop_standin.spice")]
 
 
-def loop_bench(folder, dut, iload="1m", boost=0, **kwargs):
-    deck = bench_deck("loop.sp", dut, **kwargs)
+def loop_bench(folder, dut, iload="1m", boost=0, models=True):
+    deck = bench_deck("loop.sp", dut, models=models)
     deck = deck.replace(".param iload = 1m", f".param iload = {iload}")
     deck = deck.replace(".param boost = 0", f".param boost = {boost}")
     return run_ngspice(deck, str(folder))
@@ -68,7 +68,7 @@ def loop_bench(folder, dut, iload="1m", boost=0, **kwargs):
 def test_loop_bench_margin_just_past_40(tmp_path, margin):
     pole2 = second_pole(1000, 1.0, margin)
     expected, crossover = two_pole(1000, 1.0, pole2)
-    result = loop_bench(tmp_path, stand_in(tmp_path, 1000, 1.0, pole2))
+    result = loop_bench(tmp_path, stand_in(tmp_path, 1000, 1.0, pole2), models=False)
     found = figures(result.stdout)
     assert found["pm_deg"] == pytest.approx(expected, abs=0.3)
     assert (found["pm_deg"] < 40) == (margin < 40)
@@ -77,13 +77,13 @@ def test_loop_bench_margin_just_past_40(tmp_path, margin):
 
 def test_loop_bench_fails_where_vout_does_not_regulate(tmp_path):
     # a gain of 9 leaves VOUT 10% below 1.2 V at the operating point
-    result = loop_bench(tmp_path, stand_in(tmp_path, 9, 1.0, 1e4))
+    result = loop_bench(tmp_path, stand_in(tmp_path, 9, 1.0, 1e4), models=False)
     assert "pm_deg" not in figures(result.stdout)
     assert "does not regulate" in result.stdout
 
 
 def test_loop_bench_fails_on_positive_feedback(tmp_path):
-    result = loop_bench(tmp_path, stand_in(tmp_path, -1000, 1.0, 1e4))
+    result = loop_bench(tmp_path, stand_in(tmp_path, -1000, 1.0, 1e4), models=False)
     assert "pm_deg" not in figures(result.stdout)
 
 
@@ -91,7 +91,7 @@ def test_loop_bench_fails_on_positive_feedback(tmp_path):
 def test_loop_bench_without_a_good_cell_gives_no_margin(tmp_path, text):
     cell = tmp_path / "cell.spice"
     cell.write_text(text)
-    result = loop_bench(tmp_path, str(cell))
+    result = loop_bench(tmp_path, str(cell), models=False)
     assert "pm_deg" not in figures(result.stdout)
 
 
