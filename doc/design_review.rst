@@ -55,7 +55,7 @@ in the following table.
      - high
      - MN1, MN2, MP1, the detector, the inverter and the series switches share neither gate nor source, so neither the mirror nor the pair primitive can draw them. Nothing writes the ``build/fvf`` that ``adaptivetiles ring --around build/fvf`` needs.
      - A general unit array whose letters name their own drain, gate, source and body nets, with nfet and pfet rows in one tile. Mirror, pair, MIM array and resistor string are presets of it. Every LDO sub-block is a named block with its own cell, built by ``adaptivetiles block NAME``.
-     - In part. The array exists: ``tests/test_array.py`` builds a tile of two inverters whose nfet and pfet rows carry their own nets and checks each device's nets, and ``signoff/tiles.toml`` holds ``inverter_pair``, ``array_stack`` and ``array_lvt`` clean in DRC, LVS and extraction. The ``ring`` command exists, with ``ring_tailmirror``, ``ring_eapair`` and ``ring_array`` in ``signoff/tiles.toml`` and ``tests/test_rings.py``. The sub-blocks and a test that ``adaptivetiles ring --around build/fvf`` builds come at step 6 (``adaptivetiles:cli:block``), and DRC and LVS of ``fvf`` at step 7 (``ldo_fvf:drc``, ``ldo_fvf:lvs``).
+     - In part. The array exists: ``tests/test_array.py`` builds a tile of two inverters whose nfet and pfet rows carry their own nets and checks each device's nets, and ``signoff/tiles.toml`` holds ``inverter_pair``, ``array_stack`` and ``array_lvt`` clean in DRC, LVS and extraction. The ``ring`` command exists, with ``ring_tailmirror``, ``ring_eapair`` and ``ring_array`` in ``signoff/tiles.toml`` and ``tests/test_rings.py``. ``make parts`` builds ``fvf`` and ``detector`` from their plans and wraps ``fvf`` with ``adaptivetiles ring --kind psub+dnw --around build/fvf``, and ``signoff/ldo_parts.toml`` holds the three clean in DRC, LVS and extraction. DRC and LVS of the whole block come with its layout (``ldo_fvf:drc``, ``ldo_fvf:lvs``).
    * - R5
      - medium
      - The first loop model takes the amplifier Gm at the weak-inversion limit (gm/ID of 30 per volt) at 12 uA per device, five to seven times what an ``eapair``-sized pair gives there. It also leaves 0.3 to 0.5 pF off the 1 MOhm divider tap. Together these drop the margin at 5 mA from 66 to about 28 deg, and the feed-forward lead loses 5 to 11 deg.

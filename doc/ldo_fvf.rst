@@ -136,10 +136,11 @@ the seven corners. ``iq_sampled`` holds every sample below 1.5 uA (0.43 to
 block above 0 at 3 sigma (0.57 at ``ss_cold`` at worst), both from the
 same ``signoff run``. They are stretch rows, printed but not gating, because
 an own row fails while the block has no layout and the locked list of open
-items has no row for it. Each took about 125 s on eight cores for its 210
-runs (``signoff sim signoff/ldo_fvf.toml iq --schematic --samples 30``, and
-the same for ``detector``), about 4.7 s of one core a run, so about 8
-minutes each on a two-core machine.
+items has no row for it. Both read one run of ``benches/block_rest.sp`` a
+sample, which takes the quiescent current and then holds the comparator node
+for the rest margin. The 210 runs took 3 minutes on eight cores (``signoff
+sim signoff/ldo_fvf.toml detector --schematic --samples 30``), and one takes
+10.6 s on one core (section 6).
 
 The loop and PSRR benches run on the schematic at every corner in the same
 ``signoff run``. The phase margin is at least 49.5 deg with the boost held
@@ -194,9 +195,9 @@ stays below 0.48 V until then (``signoff sim signoff/ldo_fvf.toml startup
 The run time of one simulation of each bench is listed in the following
 table, measured on this machine with one ngspice thread at ``tt`` on the
 reference netlist. A mismatch sample takes longer than a nominal run because
-the kit expands its mismatch parameters for each of the 1087 device
-instances (7.3 s of the 10.6 s of a ``detector`` sample). The count is the
-runs of one ``signoff run signoff/ldo_fvf.toml``.
+the kit expands its mismatch parameters for every transistor instance (7.3 s
+of the 10.6 s of a ``detector`` sample). The count is the runs of one
+``signoff run signoff/ldo_fvf.toml``.
 
 ==========  =====================  ==========  ======  ===========
 Bench       Deck's run             s per run   Runs    CPU, s
@@ -243,8 +244,11 @@ total without the layout checks                64
 This is over the 60 minutes of CI, so the extracted sign-off needs about a
 fifth less simulation before the layout step. The ``detector`` bench's 210
 mismatch samples are 58% of it, and most of each sample is the expansion of
-the kit's mismatch parameters for the 478 MIM units and 609 other device
-instances. Writing the dummy and parallel unit devices of the netlist with a
-multiplier is the first candidate. The gap stands in ``signoff/pending``
+the kit's mismatch parameters for the transistors. A scratch run without the
+478 MIM units or without the 195 resistor segments of the netlist was no
+faster, but one with the pass device's 150 fingers written as one instance
+with a multiplier of 150 took 5.3 s against 10.6 s, with the same quiescent
+current within 1%. Writing parallel unit transistors with a multiplier, where
+LVS accepts it, is therefore the first candidate. The gap stands in ``signoff/pending``
 (``misses:ci_budget_extracted``). The first line of the table comes from the
 two-core CI run named in the closing note of this change.

@@ -67,7 +67,7 @@ def test_loadstep_just_past_its_limits(tmp_path):
 
 
 # A regulator that does not respond: the 4.9 mA step discharges 1 uF for
-# 60.5 us past the middle of the edge, 296.45 mV by hand.
+# 60.5 us past the middle of the edge, 296.45 mV as a hand figure.
 def test_undershoot_against_a_hand_figure(tmp_path):
     found, _ = bench(tmp_path, "loadstep.sp", os.path.join(CASES, "openloop_standin.spice"))
     hand = 4.9e-3 * (STOP - EDGE - 0.5e-6) / 1e-6 * 1e3
