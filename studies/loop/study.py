@@ -277,7 +277,8 @@ def read(path):
 def table(header, body):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
+    lines = [rule, "  ".join(str(cell).ljust(width)
+                             for cell, width in zip(header, widths)).rstrip(), rule]
     lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
               for row in body]
     return "\n".join(lines + [rule])
