@@ -80,7 +80,7 @@ in the following table.
      - medium
      - About 500 runs, 42 of them transients of a 1 uF regulator at 0.5 to 3 minutes each, plus three fault copies, put CI at 51 to 105 minutes against its 60.
      - The mismatch rows sweep line and load inside each run (210 runs instead of 420), the load step keeps only the rising edge, start-up stops just past 2 ms and the stretch aggressor runs at three corners. Testbench times are measured on 2 cores at build step 6, before the faults are added.
-     - Run, and over. ``doc/ldo_fvf.rst`` section 6 times every bench with one thread: the schematic sign-off needs about 32 minutes on two cores, and the extracted one with its fault copies is estimated at 64 minutes without the layout checks (``misses:ci_budget_extracted``). The two sampled own rows share one run a sample, and the line step and start-up run once a corner.
+     - Run, with a thin margin. ``doc/ldo_fvf.rst`` section 6 times every bench with one thread. CI pinned to two cores took 40 minutes 11 s, 25.5 of them for the ``ldo_fvf`` rows, and the extracted sign-off with its fault copies is estimated at 54.5 minutes before the block's layout checks (``misses:ci_budget_extracted``). The two sampled own rows share one run a sample, and the line step and start-up run once a corner.
    * - R10
      - medium, in part rejected
      - The plan was read as leaving locked pending rows with nothing failing under them at early steps, with no way to list a row again once it was dropped.

@@ -216,9 +216,11 @@ startup     2.05 ms, 1 us steps    44.5        7       312
 total                                          345     3872
 ==========  =====================  ==========  ======  ===========
 
-On a two-core machine the schematic sign-off therefore takes about
-32 minutes. The whole ``signoff run`` took 7 minutes on this eight-core
-machine, with 53 minutes of CPU time.
+The sum over two cores is 32 minutes. A clean clone of this project ran
+``.ci/run`` pinned to two cores of this machine (``taskset -c 0,1``) in
+40 minutes 11 s. Its ``ldo_fvf`` rows took 1527 s (25.5 minutes), and
+everything before them, set-up, ``make tiles parts block``, pytest (657 s)
+and the sign-off of ``tiles`` and ``ldo_parts``, took about 14.5 minutes.
 
 The extracted sign-off is expected to cost about the same per run. A
 mismatch sample of the ``detector`` bench in ``signoff/ldo_parts.toml`` took
@@ -230,25 +232,26 @@ parasitics of the larger block.
 =============================================  ===========
 Part                                           Minutes
 =============================================  ===========
-set-up, ``make tiles parts block``, pytest     16
+set-up, ``make tiles parts block``, pytest,    14.5
 ``signoff/tiles.toml`` and ``ldo_parts.toml``
-``ldo_fvf`` simulations (3872 s, plus 25%,     40
-over two cores)
-DRC, LVS and extraction of ``ldo_fvf``         not measured
+(measured)
+``ldo_fvf`` simulations (25.5 measured, plus   32
+25%)
 two fault copies, each rebuilt with ``make     8
 block`` and running the 7 ``loadstep`` runs
 of its row
-total without the layout checks                64
+DRC, LVS and extraction of ``ldo_fvf``         not measured
+total without the layout checks                54.5
 =============================================  ===========
 
-This is over the 60 minutes of CI, so the extracted sign-off needs about a
-fifth less simulation before the layout step. The ``detector`` bench's 210
-mismatch samples are 58% of it, and most of each sample is the expansion of
-the kit's mismatch parameters for the transistors. A scratch run without the
-478 MIM units or without the 195 resistor segments of the netlist was no
-faster, but one with the pass device's 150 fingers written as one instance
-with a multiplier of 150 took 5.3 s against 10.6 s, with the same quiescent
-current within 1%. Writing parallel unit transistors with a multiplier, where
-LVS accepts it, is therefore the first candidate. The gap stands in ``signoff/pending``
-(``misses:ci_budget_extracted``). The first line of the table comes from the
-two-core CI run named in the closing note of this change.
+That leaves 5.5 minutes for the block's DRC, LVS and extraction, which take
+about 40 s for the three cells of ``ldo_parts`` on two cores, so the margin
+is thin (``misses:ci_budget_extracted``). The ``detector`` bench's 210
+mismatch samples are 58% of the simulation time, and most of each sample is
+the expansion of the kit's mismatch parameters for the transistors. A
+scratch run without the 478 MIM units or without the 195 resistor segments
+of the netlist was no faster, but one with the pass device's 150 fingers
+written as one instance with a multiplier of 150 took 5.3 s against 10.6 s,
+with the same quiescent current within 1%. Writing parallel unit transistors
+with a multiplier, where LVS accepts it, is the first way to widen the
+margin.
