@@ -65,7 +65,7 @@ in the following table.
      - medium
      - At 100 kHz the 1 uF load is 1.59 Ohm, so 40 dB of PSRR allows 6.3 mS from VIN to VOUT. With the pass gate following only half of VIN and a pass gm of 40 to 60 mS, the loop needs abs(1+T) of 3 to 5 at 100 kHz. The margins above leave PSRR within 3 dB of the limit or below it.
      - The amplifier output is referred to VIN at 100 kHz (cascoded NMOS sink or Cc to VIN), and the loop study records PSRR at ``ss_cold``, ``ss_hot`` and ``sf`` before layout.
-     - Run, and failing. ``benches/psrr.sp`` gives 35.5 to 36.4 dB at 100 kHz and 5 mA at the seven corners with scheme C, and schemes A and B give less (``studies/loop`` section 4, ``ldo_fvf:spec:psrr_100k/schematic``). Five attempts are recorded there.
+     - Run, and failing. ``benches/psrr.sp`` gives 35.5 to 36.4 dB at 100 kHz and 5 mA at the seven corners with scheme C, and schemes A and B give less (``studies/loop`` section 4, ``ldo_fvf:spec:psrr_100k/schematic``). Four further attempts are recorded there.
    * - R7
      - medium
      - At ``ff_hot`` with no load the pass may carry only the 340 nA of the divider. With L 0.35 um and an amplifier output that stops 0.15 V below VIN, the pass conducts 0.75 to 2.2 uA. The amplifier output device leaves saturation and VOUT drifts up where ``vout_err_hi`` is judged.
