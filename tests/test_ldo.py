@@ -81,10 +81,8 @@ def test_driver_is_a_parameter_of_ea():
 def test_driver_follows_and_swings_to_the_rails(tmp_path, corner, vdd, temp):
     netlist = tmp_path / "driver.spice"
     netlist.write_text(ldo.gate_driver("ldo_fvf_ea_driver").spice())
-    title, _, body = (CASES / "driver_dc.sp").read_text().partition("\n")
-    head = [title, f".lib {pdk.model_library()} {corner}", f".param vdd={vdd}", f".temp {temp}",
-            f".include {netlist}"]
-    result = run_ngspice("\n".join(head) + "\n" + body, str(tmp_path))
+    deck = bench_deck(CASES / "driver_dc.sp", str(netlist), corner=corner, vdd=vdd, temp=temp)
+    result = run_ngspice(deck, str(tmp_path))
     found = figures(result.stdout)
     assert found["follow_mv"] < 5
     assert found["gate_to_vss_mv"] < 100
