@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 TILES   := tailmirror mirror_short mirror_wide mirror_three mirror_fine mirror_pfet \
            eapair eapair_lvt inverter_pair array_stack array_lvt cap_ratio cap_ccap \
-           res_divider res_high
+           res_divider res_high mirror_wide16 mirror_pfet15 mirror_w100
 SOURCES := $(wildcard adaptivetiles/*.py) pyproject.toml
 
 .PHONY: all install tiles parts block gmid figures signoff test clean
@@ -29,12 +29,15 @@ install: $(VENV)/.installed
 # Tiles
 # ------------------------------------------------------------------------------
 
-RINGS   := ring_tailmirror ring_eapair ring_array
+RINGS   := ring_tailmirror ring_eapair ring_array ring_mixed_all ring_dnw_nwell \
+           ring_psub_nwell ring_nwell_dnw
 
 tiles: $(foreach tile,$(TILES) $(RINGS),build/$(tile).gds)
 
 # tailmirror and eapair are the user's commands; mirror_*, array_* and
-# inverter_pair are drawing variants at the corners of the primitives' range
+# inverter_pair are drawing variants at the corners of the primitives' range.
+# mirror_wide16, mirror_pfet15 and mirror_w100 have fingers too tall for the
+# row's own tap strip alone, so they hold the latch-up taps.
 tailmirror    := mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:4 --pattern ABBBBA --dummies 1
 mirror_short  := mirror --w 0.84 --l 0.15 --ratio 1:1 --pattern ABBA
 mirror_wide   := mirror --w 5 --l 0.5 --ratio 1:2 --pattern ABBA --dummies 2
@@ -60,14 +63,23 @@ res_divider   := res --dev res_xhigh_po --w 0.69 --l 39.625 --segments 32 --taps
                  --pattern ABBA --dummies 1
 res_high      := res --dev res_high_po --w 1.41 --l 5 --segments 6 --taps 2 4 \
                  --pattern ABCCBA --dummies 2
+mirror_wide16 := mirror --dev nfet_01v8 --w 16 --l 1 --pattern ABBA
+mirror_pfet15 := mirror --dev pfet_01v8 --w 15 --l 1 --pattern ABBA
+mirror_w100   := mirror --dev nfet_01v8 --w 100 --l 0.15 --pattern ABBA
 
 build/%.gds: $(SOURCES) | install
 	$(PYTHON) -m adaptivetiles tile $($*) -o build/$*
 
-# rings around tiles of the list above: KIND and the tile inside
+# rings around tiles of the list above: KIND and the tile inside. The last
+# four nest rings: a well ring outside a deep n-well, and a deep n-well
+# around a tile that has its own n-well ring.
 ring_tailmirror := psub tailmirror
 ring_eapair     := nwell eapair
 ring_array      := psub+dnw array_lvt
+ring_mixed_all  := psub+nwell+dnw inverter_pair
+ring_dnw_nwell  := nwell ring_array
+ring_psub_nwell := psub+nwell tailmirror
+ring_nwell_dnw  := dnw ring_psub_nwell
 
 .SECONDEXPANSION:
 $(foreach ring,$(RINGS),build/$(ring).gds): build/ring_%.gds: build/$$(word 2,$$(ring_$$*)).gds
@@ -78,23 +90,19 @@ $(foreach ring,$(RINGS),build/$(ring).gds): build/ring_%.gds: build/$$(word 2,$$
 # Sub-blocks of ldo_fvf
 # ------------------------------------------------------------------------------
 
-PARTS := fvf fvf_dnw_psub detector
+# every sub-block is signed off alone before the block is run
+PARTS := bias ea gate_driver tails pass divider comp fvf detector
 
-parts: $(foreach part,$(PARTS),build/$(part).gds)
+parts: $(foreach part,$(PARTS),build/$(part).gds) build/fvf_dnw_psub.gds
 
-build/fvf.gds build/detector.gds: build/%.gds: $(SOURCES) $(wildcard adaptivetiles/blocks/ldo_fvf/*.py) | install
+$(foreach part,$(PARTS) ldo_fvf,build/$(part).gds): build/%.gds: $(SOURCES) $(wildcard adaptivetiles/blocks/ldo_fvf/*.py) | install
 	$(PYTHON) -m adaptivetiles block $* -o build/$*
 
 build/fvf_dnw_psub.gds: build/fvf.gds
 	$(PYTHON) -m adaptivetiles ring --kind psub+dnw --around build/fvf
 
-# the regulator and each of its sub-blocks, from source
-BLOCKS := bias ea gate_driver tails pass divider comp ldo_fvf
-
-block: $(foreach part,$(BLOCKS),build/$(part).spice)
-
-$(foreach part,$(BLOCKS),build/$(part).spice): build/%.spice: $(SOURCES) $(wildcard adaptivetiles/blocks/ldo_fvf/*.py) | install
-	$(PYTHON) -m adaptivetiles block $* -o build/$*
+# the regulator, from source; its whole-block sign-off comes with its layout
+block: build/ldo_fvf.gds
 
 # ------------------------------------------------------------------------------
 # gm/ID tables and pictures

@@ -22,6 +22,8 @@ COLUMN_PITCH = 800
 CHANNEL_GAP = 1200        # leftmost tile shape to the first column
 WIRE = 300                # met2 escape wire
 PIN = 600
+BAND_GAP = 600            # content to the first row of port pins
+ROW_PITCH = 800           # between rows of port pins
 LABEL_LAYERS = ("li1.label", "met1.label", "met2.label", "met3.label", "met4.label", "met5.label")
 PIN_LAYERS = ("met1.pin", "met2.pin", "met3.pin", "met4.pin", "met5.pin")
 
@@ -92,9 +94,9 @@ class Block:
         lines.append(f".ends {self.name}")
         return "".join(parts) + "\n".join(lines) + "\n"
 
-    def layout(self):
+    def layout(self, marks=None):
         self.check()
-        return draw(self)
+        return draw(self, marks)
 
     def gds(self, path):
         return tiler.save_gds(self.layout()[0], path)
@@ -246,7 +248,9 @@ def _escape(top, metal, x, y):
         box(top, "met2", x - 300, y - 300, x + 300, y + 300)
 
 
-def draw(block):
+def draw(block, marks=None):
+    """The block's layout and top cell; `marks` gets the net, layer and a point of every routed shape."""
+    marks = [] if marks is None else marks
     lay = kdb.Layout()
     lay.dbu = pdk.DBU
     top = lay.create_cell(block.name)
@@ -257,7 +261,9 @@ def draw(block):
     reached = []
     for inst in block.instances:
         if isinstance(inst.tile, Block):
-            tile_lay, tile_top = inst.tile.layout()
+            inst.tile.check()
+            inner = []
+            tile_lay, tile_top = draw(inst.tile, inner)
         else:
             tile_lay = inst.tile.layout()
             tile_top = tile_lay.top_cell()
@@ -269,11 +275,16 @@ def draw(block):
         for layer in strip:
             cell.shapes(layer).clear()
         top.insert(kdb.CellInstArray(cell.cell_index(), shift))
+        if isinstance(inst.tile, Block):
+            names = dict(zip(inst.ports, inst.nets))
+            for net, layer, point in inner:
+                marks.append((names.get(net, f"{inst.name}/{net}"), layer, shift * point))
         for port, net in zip(inst.ports, inst.nets):
             if port not in pins:
                 raise PlanError(f"port {port} of {inst.tile.name} has no pin to route")
             metal, area = pins[port]
             reached.append((net, metal, area.transformed(shift)))
+            marks.append((net, metal, shift * area.center()))
         y += frame.height() + TILE_GAP
 
     # one met3 column a net in the channel on the left
@@ -288,17 +299,30 @@ def draw(block):
         _escape(top, metal, x, cy)
         column = columns[net]
         box(top, "met2", column - COLUMN_WIDTH // 2, cy - WIRE // 2, x, cy + WIRE // 2)
-        half = R["via2"] // 2
-        box(top, "via2", column - half, cy - half, column + half, cy + half)
+        cut = R["via2"] // 2
+        box(top, "via2", column - cut, cy - cut, column + cut, cy + cut)
+        marks.append((net, "met2", kdb.Point(column, cy)))
         heights.setdefault(net, []).append(cy)
+    half = COLUMN_WIDTH // 2
+    reach = R["via2"] // 2 + R["met3_via2_enc_end"] + 200
     for net, column in columns.items():
         low, high = min(heights[net]), max(heights[net])
-        reach = R["via2"] // 2 + R["met3_via2_enc_end"] + 200
-        half = COLUMN_WIDTH // 2
         box(top, "met3", column - half, low - reach, column + half, max(high + reach, low + 1200))
-        if net in block.ports:
-            box(top, "met3.pin", column - half, low - reach, column + half, low - reach + PIN)
-            label(top, "met3.label", net, column, low - reach + PIN // 2)
+        marks.append((net, "met3", kdb.Point(column, low)))
+
+    # Port pins go in rows under the content, one row a column, so the wires of
+    # a block holding this one end on them and cross none of this block's met2.
+    bottom = top.bbox().bottom
+    bottom -= bottom % pdk.GRID
+    row = bottom - BAND_GAP
+    for net, column in columns.items():
+        if net not in block.ports:
+            continue
+        box(top, "met3", column - half, row - PIN, column + half, min(heights[net]))
+        box(top, "met3.pin", column - half, row - PIN, column + half, row)
+        label(top, "met3.label", net, column, row - PIN // 2)
+        marks.append((net, "met3", kdb.Point(column, row - PIN // 2)))
+        row -= ROW_PITCH
 
     lay.flatten(top.cell_index(), -1, True)
     if block.rings:
@@ -338,6 +362,15 @@ def ring(block, kind, name=None):
         if ring_kind == "dnw":
             if inside_dnw:
                 raise PlanError("the block already sits in a deep n-well")
+            for inst in result.instances:
+                held = {r.kind for r in inst.tile.plan.rings}
+                if "dnw" in held:
+                    raise PlanError(f"tile '{inst.tile.name}' of block '{block.name}' already "
+                                    f"sits in a deep n-well")
+                if "nwell" in held:
+                    raise PlanError(f"tile '{inst.tile.name}' of block '{block.name}' has an "
+                                    f"n-well ring that would cut its p-well off the taps of a "
+                                    f"deep n-well around the block")
             if len(wells) > 1:
                 raise PlanError(f"pfet wells inside a deep n-well are joined by it, so they "
                                 f"need one net, not {', '.join(sorted(wells))}")
@@ -374,3 +407,111 @@ def ring(block, kind, name=None):
         inst.tile = primitives.Tile(plan)
     result.check()
     return result
+
+
+# ------------------------------------------------------------------------------
+# Routing check
+# ------------------------------------------------------------------------------
+
+CONDUCTORS = ("met1", "met2", "met3", "capm", "met4", "met5")
+CUTS       = ("via", "via2", "via3", "via4")
+SPACING    = {"met2": R["met2_space"], "met3": R["met3_space"]}
+
+
+def _extract(lay, cell):
+    """Nets of met1 to met5 of a flat copy of `cell`, with their layers."""
+    flat = kdb.Layout()
+    flat.dbu = lay.dbu
+    work = flat.create_cell(cell.name)
+    work.copy_tree(cell)
+    flat.flatten(work.cell_index(), -1, True)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(flat, work, []))
+    layers = {}
+    for name in CONDUCTORS + CUTS:
+        index = flat.find_layer(*pdk.LAYERS[name])
+        layers[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
+
+    # A via3 on a MIM top plate lands on capm, not on the met3 plate under it.
+    on_plate = layers["via3"] & layers["capm"]
+    on_met3 = layers["via3"] - layers["capm"]
+    l2n.register(on_plate, "via3_capm")
+    l2n.register(on_met3, "via3_met3")
+
+    for name in CONDUCTORS:
+        l2n.connect(layers[name])
+    for lower, cut, upper in (("met1", layers["via"], "met2"), ("met2", layers["via2"], "met3"),
+                              ("met3", on_met3, "met4"), ("capm", on_plate, "met4"),
+                              ("met4", layers["via4"], "met5")):
+        l2n.connect(layers[lower], cut)
+        l2n.connect(cut, layers[upper])
+    l2n.extract_netlist()
+    return l2n, layers, l2n.netlist().circuit_by_name(cell.name)
+
+
+def _where(point, dbu):
+    return f"({point.x * dbu:.3f}, {point.y * dbu:.3f})"
+
+
+def crowding(lay, cell, marks):
+    """Shorts and opens of the marked nets of a layout, and met2 or met3
+    spacing between any two of its nets, one line a finding.
+
+    `marks` holds (net, layer, point) of every routed shape, as draw gives it.
+    """
+    if not marks:
+        raise PlanError(f"cell {cell.name} has no marked nets to check")
+    for mark in marks:
+        if (not isinstance(mark, tuple) or len(mark) != 3 or not isinstance(mark[0], str)
+                or not mark[0] or mark[1] not in CONDUCTORS or not isinstance(mark[2], kdb.Point)):
+            raise PlanError(f"cell {cell.name}: mark {mark!r} is not a net, a metal and a point")
+    l2n, layers, circuit = _extract(lay, cell)
+    if layers["met2"].is_empty() and layers["met3"].is_empty():
+        raise PlanError(f"cell {cell.name} has no met2 or met3 to check")
+
+    # intended nets of each extracted net
+    named, pieces, seen = {}, {}, {}
+    for net, layer, point in marks:
+        found = l2n.probe_net(layers[layer], point)
+        if found is None:
+            raise PlanError(f"cell {cell.name}: net {net} is marked on {layer} at "
+                            f"{_where(point, lay.dbu)}, where no {layer} is drawn")
+        named.setdefault(found.cluster_id, set()).add(net)
+        pieces.setdefault(net, set()).add(found.cluster_id)
+        seen.setdefault((found.cluster_id, net), (layer, point))
+
+    def place(cluster, net):
+        layer, point = seen[(cluster, net)]
+        return f"{net} on {layer} at {_where(point, lay.dbu)}"
+
+    findings = []
+    for cluster, nets in sorted(named.items(), key=lambda item: sorted(item[1])):
+        if len(nets) > 1:
+            places = ", ".join(place(cluster, net) for net in sorted(nets))
+            findings.append(f"short: {' and '.join(sorted(nets))} are one conductor ({places})")
+    for net, clusters in sorted(pieces.items()):
+        if len(clusters) > 1:
+            places = ", ".join(sorted(place(cluster, net) for cluster in clusters))
+            findings.append(f"open: {net} is in {len(clusters)} pieces ({places})")
+
+    # spacing between shapes of different extracted nets
+    for layer, rule in SPACING.items():
+        drawn = []
+        for net in circuit.each_net():
+            shapes = l2n.shapes_of_net(net, layers[layer], True)
+            if not shapes.is_empty():
+                nets = named.get(net.cluster_id, set())
+                drawn.append((" and ".join(sorted(nets)) or "an unmarked net", nets, shapes,
+                              shapes.bbox().enlarged(rule, rule)))
+        for first, (name, nets, shapes, reach) in enumerate(drawn):
+            for other, other_nets, other_shapes, _ in drawn[first + 1:]:
+                if len(nets) == 1 and nets == other_nets:
+                    continue
+                if not reach.overlaps(other_shapes.bbox()):
+                    continue
+                pairs = list(shapes.separation_check(other_shapes, rule).each())
+                if pairs:
+                    worst = min(pairs, key=lambda pair: pair.distance())
+                    findings.append(f"{layer} spacing: {name} and {other} "
+                                    f"{worst.distance() * lay.dbu:.3f} um apart, under "
+                                    f"{rule * lay.dbu:.3f} um, at {_where(worst.bbox().center(), lay.dbu)}")
+    return findings

@@ -23,6 +23,7 @@ STRIP_MIN_LENGTH = 330                 # keeps a lone pad above m1.6
 PAD_RISE = 170                         # diffusion top to the gate pad
 TAP_GAP = 400                          # diffusion bottom to tap top
 TAP_HEIGHT = R["licon"] + 2 * R["tap_licon_enc_end"]
+TAP_COLUMN = TAP_HEIGHT                # width of a vertical tap column
 END_STRAP_GAP = 125                    # island edge to the body strap
 CHANNEL_RISE = 600                     # diffusion top to the channel
 SIDE_MARGIN = 600                      # tile edge to the first island
@@ -151,6 +152,40 @@ def tap_strip(cell, x1, x2, top, kind="p"):
     for x in mcons:
         box(cell, "mcon", x, y, x + R["mcon"], y + R["mcon"])
     met = (x1, y - R["met1_mcon_enc_end"], x2, y + R["mcon"] + R["met1_mcon_enc_end"])
+    box(cell, "met1", *met)
+    return met
+
+
+def tap_column(cell, x_center, strip_top, top, kind="p"):
+    """Vertical tap from a tap strip's top edge up to `top`, joined to the strip.
+
+    The column's contacts start above the strip's own, so the cuts of the two
+    keep their spacing wherever the column meets the strip.
+    """
+    half = TAP_COLUMN // 2
+    x1, x2 = x_center - half, x_center + half
+    bottom = strip_top - TAP_HEIGHT
+    implant = "psdm" if kind == "p" else "nsdm"
+    enc = R["implant_diff_enc"]
+    box(cell, "tap", x1, bottom, x2, top)
+    box(cell, implant, x1 - enc, bottom - enc, x2 + enc, top + enc)
+
+    # contacts clear of the strip's row of cuts
+    cut = R["licon"] // 2
+    licons = column(strip_top + R["licon_space"] - R["tap_licon_enc_end"],
+                    top - R["tap_licon_enc_end"], R["licon"], R["licon_space"])
+    if not licons:
+        raise DrawError(f"tap column of {top - strip_top} nm holds no contact")
+    for y in licons:
+        box(cell, "licon", x_center - cut, y, x_center + cut, y + R["licon"])
+    li_top = licons[-1] + R["licon"] + 85
+    box(cell, "li1", x_center - cut, bottom + R["tap_licon_enc_end"] - 85, x_center + cut, li_top)
+    mcons = column(strip_top + R["mcon_space"] - R["tap_licon_enc_end"], li_top,
+                   R["mcon"], R["mcon_space"])
+    for y in mcons:
+        box(cell, "mcon", x_center - cut, y, x_center + cut, y + R["mcon"])
+    met = (x_center - STRIP // 2, bottom + R["tap_licon_enc_end"] - R["met1_mcon_enc_end"],
+           x_center + STRIP // 2, mcons[-1] + R["mcon"] + R["met1_mcon_enc_end"])
     box(cell, "met1", *met)
     return met
 

@@ -129,6 +129,7 @@ RULES = {
     "dnwell_width":       3000,   # dnwell.2
     "dnwell_nwell_inside": 1030,  # nwell.5a and nwell.6, n-well ring inside the dnwell edge
     "dnwell_nwell_outside": 400,  # nwell.5a, n-well ring outside the dnwell edge
+    "dnwell_nwell_space": 4500,   # nwell.7, n-well apart from a deep n-well
     "lvtn_width":          380,   # lvtn.1a
     "lvtn_gate_enc":       180,   # lvtn.4b
     "lvtn_fet_space":      360,   # lvtn.3a, to a gate without lvtn

@@ -16,6 +16,7 @@ DNW_WELL = R["dnwell_nwell_inside"] + R["dnwell_nwell_outside"]
 PSUB_GAP = 1000          # content to a p-tap ring
 NWELL_GAP = 1300         # content to an n-well ring, above nwell.2a
 PWELL_GAP = 600          # isolated p-tap ring to the n-well ring over the dnwell edge
+BRIDGE = R["via"] + 2 * R["met2_via_enc_end"]
 PIN = 600
 
 
@@ -48,7 +49,7 @@ def _cuts(cell, layer, inner, width, size, space):
             box(cell, layer, x, y, x + size, y + size)
 
 
-def tap_ring(cell, inner, width, kind, net):
+def tap_ring(cell, inner, width, kind, net, pin=True):
     """Tap, implant, contacts, li1 and met1 ring; returns its outer box.
 
     `kind` is "p" for a substrate or p-well tap and "n" for an n-well tap.
@@ -61,9 +62,10 @@ def tap_ring(cell, inner, width, kind, net):
     _cuts(cell, "licon", inner, width, R["licon"], R["licon_space"])
     _cuts(cell, "mcon", inner, width, R["mcon"], R["mcon_space"])
     outer = grow(inner, width)
-    x, y = outer.left, outer.bottom
-    box(cell, "met1.pin", x, y, x + PIN, y + width)
-    label(cell, "met1.label", net, x + PIN // 2, y + width // 2)
+    if pin:
+        x, y = outer.left, outer.bottom
+        box(cell, "met1.pin", x, y, x + PIN, y + width)
+        label(cell, "met1.label", net, x + PIN // 2, y + width // 2)
     return outer
 
 
@@ -72,12 +74,26 @@ def tap_ring(cell, inner, width, kind, net):
 # ------------------------------------------------------------------------------
 
 
+def deep_edge(cell):
+    """Bounding box of the deep n-well drawn in the cell so far, or None."""
+    layer = cell.layout().find_layer(*pdk.LAYERS["dnwell"])
+    if layer is None:
+        return None
+    found = kdb.Region(cell.begin_shapes_rec(layer))
+    return None if found.is_empty() else found.bbox()
+
+
 def psub(cell, content, net):
     return tap_ring(cell, grow(content, PSUB_GAP), TAP_RING, "p", net)
 
 
 def nwell(cell, content, net):
+    # The deep n-well is read from the cell, not from the rings, so that the
+    # one a tile of a block brought along is cleared as well.
     inner = grow(content, NWELL_GAP)
+    edge = deep_edge(cell)
+    if edge is not None:
+        inner += grow(edge, R["dnwell_nwell_space"])
     outer = annulus(cell, "nwell", inner, R["nwell_width"])
     tap_ring(cell, grow(inner, R["nwell_ntap_enc"]), NTAP_RING, "n", net)
     return outer
@@ -96,13 +112,53 @@ def dnw(cell, content, net, well):
     return outer
 
 
+def bridge(cell, taps):
+    """Met2 strap across the rings from the innermost well tap ring to the outermost.
+
+    `taps` holds the inner boxes of p-tap rings of one p-well net, inside out,
+    and each gets a via where the strap crosses it.
+    """
+    first, last = taps[0], taps[-1]
+    middle = pdk.snap_down((first.bottom + first.top) // 2)
+    bottom = middle - BRIDGE // 2
+    box(cell, "met2", first.right, bottom, last.right + TAP_RING, bottom + BRIDGE)
+    inset = (TAP_RING - R["via"]) // 2
+    for inner in taps:
+        x, y = inner.right + inset, middle - R["via"] // 2
+        box(cell, "via", x, y, x + R["via"], y + R["via"])
+
+
 def draw(cell, content, rings):
-    """Draw every ring of a plan around `content`, inside out; returns the outer box."""
+    """Draw every ring of a plan around `content`, inside out; returns the outer box.
+
+    An n-well ring inside the deep n-well reaches down to it and cuts the
+    p-well in two, so the p-well inside such a ring gets a tap ring of its own
+    and a met2 bridge joins it to the deep n-well's p-well taps.
+    """
+    deep = [ring.well for ring in rings if ring.kind == "dnw"]
+    well = deep[0] if deep else None
+    taps = []
+    cut = False
+    previous = None
     for ring in rings:
         if ring.kind == "psub":
             content = psub(cell, content, ring.net)
+            if ring.net == well:
+                taps.append(grow(content, -TAP_RING))
         elif ring.kind == "nwell":
+            if well is not None:
+                cut = True
+                if previous is None or (previous.kind, previous.net) != ("psub", well):
+                    inner = grow(content, PSUB_GAP)
+                    content = tap_ring(cell, inner, TAP_RING, "p", well, pin=False)
+                    taps.append(inner)
             content = nwell(cell, content, ring.net)
         else:
+            inner = grow(content, PSUB_GAP)
             content = dnw(cell, content, ring.net, ring.well)
+            taps.append(inner)
+            if cut:
+                bridge(cell, taps)
+            well = None
+        previous = ring
     return content

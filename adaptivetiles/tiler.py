@@ -18,6 +18,9 @@ END_STRAP_CENTER = devices.END_STRAP_GAP + devices.STRIP // 2
 ROW_GAP = 300                          # channel top to the next row's tap implant
 NWELL_TAP_INSET = 300                  # tile edge to an n-tap strip
 NWELL_EDGE = NWELL_TAP_INSET - R["nwell_ntap_enc"]
+STRIP_REACH = R["latchup_distance"] - devices.TAP_GAP - devices.TAP_HEIGHT // 2
+COLUMN_GAP = 2 * R["diff_space"] + devices.TAP_COLUMN
+COLUMN_MARGIN = NWELL_TAP_INSET + devices.TAP_COLUMN + R["diff_space"]
 RISER_WIDTH = 400                      # met3 column over a via2
 RISER_PITCH = 800
 PIN_LENGTH = 600
@@ -28,16 +31,17 @@ def finger_nets(dev, flip):
     return (dev.d, dev.s) if flip else (dev.s, dev.d)
 
 
-def islands(row):
-    starts = [0] + sorted(row.breaks)
-    stops = sorted(row.breaks) + [len(row.fingers)]
+def islands(row, breaks=None):
+    breaks = sorted(row.breaks if breaks is None else breaks)
+    starts = [0] + breaks
+    stops = breaks + [len(row.fingers)]
     return list(zip(starts, stops))
 
 
-def row_nodes(plan, row):
+def row_nodes(plan, row, breaks=None):
     """Nets of every diffusion node, as [(island, [net, ...]), ...]."""
     result = []
-    for start, stop in islands(row):
+    for start, stop in islands(row, breaks):
         nets = []
         for index in range(start, stop):
             dev = plan.device(row.fingers[index])
@@ -117,10 +121,111 @@ class RowShape:
     gate_x: list = field(default_factory=list)      # left edge of every gate
     left: int = devices.SIDE_MARGIN
     right: int = 0
+    margin: int = devices.SIDE_MARGIN               # row end to the tile edge
+    columns: list = field(default_factory=list)     # centres of the tap columns
+    splits: list = field(default_factory=list)      # fingers that start an island the plan joins
+    groups: list = field(default_factory=list)      # (left, right) of the islands between columns
+    spans: list = field(default_factory=list)       # (left, right) of source and drain diffusion
 
     @property
     def well(self):
         return self.kind.polarity == "p"
+
+
+def _place(shape, count, breaks, columns):
+    """Lay islands, gates and tap columns along the row from its left margin.
+
+    `columns` holds the finger indices with a tap column before them, where 0
+    and `count` stand for the two row ends.
+    """
+    geometry = shape.geometry
+    length = geometry.length
+    shape.island_x, shape.node_x, shape.gate_x = [], [], []
+    shape.columns, shape.spans, shape.groups = [], [], []
+    x = shape.margin
+    group = x
+    if 0 in columns:
+        shape.columns.append(x - R["diff_space"] - devices.TAP_COLUMN // 2)
+    start = 0
+    for stop in sorted(set(breaks) | {count}):
+        extent = devices.island_length(geometry, stop - start)
+        shape.island_x.append((x, x + extent))
+        contact = x + R["diff_licon_enc_end"] + R["licon"] // 2
+        xs = [contact]
+        edge = x
+        gate_left = x + geometry.end
+        for k in range(stop - start):
+            shape.gate_x.append(gate_left)
+            shape.spans.append((edge, gate_left))
+            edge = gate_left + length
+            gate_left += length + geometry.sd
+            xs.append(contact + (k + 1) * (length + geometry.sd))
+        shape.spans.append((edge, x + extent))
+        shape.node_x.append(xs)
+        x += extent
+        if stop in columns:
+            shape.groups.append((group, x))
+            shape.columns.append(x + R["diff_space"] + devices.TAP_COLUMN // 2)
+            group = x + COLUMN_GAP
+            x += COLUMN_GAP
+        else:
+            x += R["diff_space"]
+        start = stop
+    shape.left = shape.margin
+    shape.right = shape.island_x[-1][1]
+    if not shape.groups or shape.groups[-1][1] != shape.right:
+        shape.groups.append((group, shape.right))
+
+
+def _first_gap(shape, before=None):
+    """Leftmost source or drain point beyond the latch-up distance of every
+    tap column, or None; `before` limits the search to points left of it."""
+    reach = R["latchup_distance"]
+    for left, right in shape.spans:
+        if before is not None:
+            right = min(right, before)
+        if right <= left:
+            continue
+        edge = left
+        for center in shape.columns:
+            if center - reach <= edge <= center + reach:
+                edge = center + reach
+        if edge < right:
+            return edge
+    return None
+
+
+def _column_breaks(shape, row):
+    """Place tap columns at both row ends and at enough breaks between them.
+
+    Each new column goes to the farthest break past the first diffusion out of
+    reach that leaves nothing behind it uncovered. A break of the plan wins
+    over a new one, which splits a node in two; the split breaks are returned.
+    """
+    count = len(row.fingers)
+    planned = set(row.breaks)
+    columns = {0, count}
+    splits = set()
+    _place(shape, count, planned, columns)
+    gap = _first_gap(shape)
+    while gap is not None:
+        first = sum(1 for left in shape.gate_x if left < gap)
+        found = {}
+        for k in range(first, count):
+            _place(shape, count, planned | splits | {k}, columns | {k})
+            if _first_gap(shape, shape.columns[sorted(columns | {k}).index(k)]) is not None:
+                break
+            found["plan" if k in planned else "split"] = k
+        if not found:
+            raise PlanError(f"row {shape.number}: no break brings the diffusion within "
+                            f"{R['latchup_distance'] / 1000:g} um of a tap")
+        choice = found.get("plan", found.get("split"))
+        columns.add(choice)
+        if choice not in planned:
+            splits.add(choice)
+        _place(shape, count, planned | splits, columns)
+        gap = _first_gap(shape)
+    return sorted(splits)
 
 
 def shape_row(plan, row, number):
@@ -130,21 +235,14 @@ def shape_row(plan, row, number):
     except DrawError as error:
         raise PlanError(f"row {number}: {error}") from None
     shape = RowShape(number, kind, body, geometry, row_nodes(plan, row))
-    x = devices.SIDE_MARGIN
-    for (start, stop), _nets in shape.nodes:
-        count = stop - start
-        extent = devices.island_length(geometry, count)
-        shape.island_x.append((x, x + extent))
-        contact = x + R["diff_licon_enc_end"] + R["licon"] // 2
-        xs = [contact]
-        gate_left = x + geometry.end
-        for k in range(count):
-            shape.gate_x.append(gate_left)
-            gate_left += length + geometry.sd
-            xs.append(contact + (k + 1) * (length + geometry.sd))
-        shape.node_x.append(xs)
-        x += extent + R["diff_space"]
-    shape.right = x - R["diff_space"]
+    if width <= STRIP_REACH:
+        _place(shape, len(row.fingers), row.breaks, set())
+        return shape
+
+    # fingers taller than the strip's reach get tap columns
+    shape.margin = COLUMN_MARGIN
+    shape.splits = _column_breaks(shape, row)
+    shape.nodes = row_nodes(plan, row, set(row.breaks) | set(shape.splits))
     return shape
 
 
@@ -180,11 +278,12 @@ def draw_row(plan, row, shape, cell, y0, tile_right, fingers):
     # diffusion, implants and wells
     for left, right in shape.island_x:
         box(sub, "diff", left, 0, right, width)
-    enc = R["implant_diff_enc"]
-    box(sub, shape.kind.implant, shape.left - enc, -enc, shape.right + enc, width + enc)
-    if shape.kind.threshold:
-        enc = R["lvtn_gate_enc"]
-        box(sub, shape.kind.threshold, shape.left - enc, -enc, shape.right + enc, width + enc)
+    for left, right in shape.groups:
+        enc = R["implant_diff_enc"]
+        box(sub, shape.kind.implant, left - enc, -enc, right + enc, width + enc)
+        if shape.kind.threshold:
+            enc = R["lvtn_gate_enc"]
+            box(sub, shape.kind.threshold, left - enc, -enc, right + enc, width + enc)
     devices.npc_band(sub, shape.gate_x[0] - 200, shape.gate_x[-1] + length + 200, geometry)
 
     # gates
@@ -201,8 +300,19 @@ def draw_row(plan, row, shape, cell, y0, tile_right, fingers):
     else:
         tap_met = devices.tap_strip(sub, 100, tile_right - 100, tap_top, "p")
 
-    # node contacts and their straps
+    # tap columns beside the islands, for fingers the strip cannot reach
+    tap_kind = "n" if shape.well else "p"
+    for cx in shape.columns:
+        devices.tap_column(sub, cx, tap_top, width, tap_kind)
+
+    # node contacts and their straps, on both halves of a split node
     strapped_nodes = {(t[1], t[2]) for t in targets if t[0] == "node"}
+    starts = [start for (start, _stop), _nets in shape.nodes]
+    for split in shape.splits:
+        after = starts.index(split)
+        halves = {(after - 1, len(shape.nodes[after - 1][1]) - 1), (after, 0)}
+        if halves & strapped_nodes:
+            strapped_nodes |= halves
     strapped_gates = {t[1] for t in targets if t[0] == "gate"}
     for number, (_island, nets) in enumerate(shape.nodes):
         for position, net in enumerate(nets):
@@ -232,7 +342,9 @@ def draw_row(plan, row, shape, cell, y0, tile_right, fingers):
     for target in targets:
         if target[0] != "tap":
             continue
-        if target[1] == "left":
+        if shape.columns:
+            cx = shape.columns[0] if target[1] == "left" else shape.columns[-1]
+        elif target[1] == "left":
             cx = shape.left - END_STRAP_CENTER
         else:
             cx = shape.right + END_STRAP_CENTER
@@ -332,7 +444,7 @@ def _draw(plan, lay, top):
     if len(substrate) > 1:
         raise PlanError(f"nfet rows of one tile share the substrate, so they need one body net, "
                         f"not {', '.join(substrate)}")
-    tile_right = max(shape.right for shape in shapes) + devices.SIDE_MARGIN
+    tile_right = max(shape.right + shape.margin for shape in shapes)
     tile_right = max(tile_right, riser_room(len(plan.risers)) if plan.risers else 0)
 
     fingers = []

@@ -163,7 +163,61 @@ listed in the following table with what covers each today.
      - The rest margin as ln of the current ratio in a sampled row at 3 sigma; ``iq`` in a sampled row where every sample holds.
      - In part. The row ``rest_margin`` of ``signoff/ldo_parts.toml`` (30 samples, 3 sigma, every corner) passes with 7.1 to 9.2 sigma of margin. ``signoff/ldo_fvf.toml`` runs ``iq_sampled`` (0.43 to 0.82 uA in 210 samples) and ``rest_margin`` on the block (0.57 at 3 sigma at ``ss_cold`` at worst) at every corner, but as stretch rows that gate nothing until the block has a layout (``misses:detector_dc_mismatch``).
 
-4. Upkeep of the table
+4. Review of scheme D, the boost path into the driver and the floorplan
+=======================================================================
+
+The schematic of scheme C missed the PSRR row, and its boost changed no
+undershoot even for a step from idle. The plan then gained scheme D, a boost
+path into the gate driver with two rows for a step from idle, and the
+floorplan and layout rules. A review of that change found five more cases.
+They are listed in the following table with what covers each today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 38 28 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - State
+   * - D1
+     - critical
+     - 1 uA of boost added to the driver's tail with equal currents in both output branches leaves the pull-down at 50 nA while the pair's gm rises about fifty times. The driver's own margin at 1 uA of load falls from 73 to 77 deg to about -75 deg, so the driver oscillates whenever the boost asserts at light load, and ``pm_boost_on`` at the VOUT probe cannot see it.
+     - The driver's boost share goes to its tail, and about twice that share as a pull-up from VIN into the gate node with no switched sink. The driver's margin with the boost on is a figure of the loop study.
+     - Nothing yet. The boost feeds the OTA tail only, so the driver carries no boost current today. The boost path into the driver comes with build step 6a (``ldo_fvf:spec:undershoot_idle``).
+   * - D2
+     - high
+     - Equal switched currents in both driver branches are no DC balance. W 1 L 0.5 mirrors of a 1 uA reference sink 1.172 uA against 0.957 uA sourced at ``ff_hot``, which drives the gate to VSS with FAST high and no load.
+     - No switched sink, and a ``loop`` run at ``ff_hot`` without load with FAST forced.
+     - Nothing yet, for the reason of D1. ``benches/loop.sp`` already stops unless VOUT regulates at its operating point (``tests/test_loop.py``).
+   * - D3
+     - high
+     - An ``nfet_01v8_lvt`` pair at 0.6 V leaves its tail a VDS of 0.6 V less the pair's VGS, 0.07 V at 3.4 uA of adaptive tail and 0.02 to 0.05 V with the boost at ``ss_cold``, against 80 mV.
+     - Scheme D is a ``pfet_01v8_lvt`` pair folded into an output stage with a ``pfet_01v8`` mirror load from VIN. An nfet pair is tried only with a tail that carries neither adaptive nor boost current.
+     - Nothing yet. Scheme D comes with build step 6b (``ldo_fvf:spec:psrr_100k/schematic``).
+   * - D4
+     - high
+     - The CI estimate of 54.5 minutes on two cores counts two fault copies and leaves out the block's DRC, LVS and extraction, the idle-step testbench and three more fault entries, about 80 to 86 minutes in all.
+     - Every testbench and fault entry of later steps is counted when CI is measured at the layout step, and MOS instances and run lengths are cut before the faults are added.
+     - Nothing yet (``misses:ci_budget_extracted``).
+   * - D5
+     - moderate
+     - The boost mirror's output is ten W 1 L 0.5 fingers. A width of 1/100 is below the kit's minimum, so the patched ``make block`` exits 2 and ``signoff`` counts the crash as no catch.
+     - Every boost output is drawn as at least 100 unit fingers, and the patch keeps one of each hundred.
+     - Nothing yet (``faults:boost_mirror_shrink``).
+
+The same review drew 54 tiles and blocks that the project had never built,
+from the README's commands and accepted ranges, and found nine drawing
+failures from four defects: latch-up of fingers wider than about 14 um, a
+block's channel overlapping the channel of a block it holds (``ea``), an
+n-well ring too close outside a deep n-well ring, and a deep n-well around an
+n-well ring that left the inner p-well open. Each failing case is now a cell
+of ``signoff/tiles.toml`` or ``signoff/ldo_parts.toml``, listed in
+``doc/primitives.rst`` section 8, and every sub-block of ``ldo_fvf`` is signed
+off alone in ``signoff/ldo_parts.toml``.
+
+5. Upkeep of the table
 ======================
 
 A row changes when the test or run that covers it lands, and its last column

@@ -109,7 +109,12 @@ written.
 Each row is drawn with its tap strip below it and its routing channel above
 it. Gates are contacted on poly above the diffusion, and every source, drain
 and gate is brought up on ``met1`` to a ``met2`` track of its net in the
-channel. A node on the body net is strapped down to the tap strip instead. A
+channel. A node on the body net is strapped down to the tap strip instead.
+The strip reaches 14.395 um up a finger within the kit's latch-up distance of
+15 um (LU.2 and LU.3). Taller fingers get a vertical tap column at each row
+end, spanning the finger height and joined to the strip, and further columns
+in diffusion breaks wherever an island would run out of reach. A node split
+for a column is strapped to its track on both halves. A
 net that has tracks in more than one row is joined on a ``met3`` riser at the
 right of the tile, with one ``via2`` on each of its tracks. Ports are
 ``met2`` pins, labelled at the left end of their first track.
@@ -154,7 +159,13 @@ Kind       Drawn                                            Net
 =========  ===============================================  ===================
 
 Every ring net is a port, and its met1 ring carries a pin and label at the
-lower left corner. Inside a deep n-well every nfet takes the p-well net as its
+lower left corner. An n-well ring keeps 4.5 um from any deep n-well already
+in the cell (nwell.7). Where a deep n-well is drawn around a tile with an
+n-well ring, that ring would cut the p-well inside it off the new p-tap ring,
+so a p-tap ring on the p-well net is drawn inside the n-well ring (or an
+existing substrate ring there is used) and joined to the outer p-tap ring by
+a met2 strap over the n-well ring. A block whose tiles already carry an
+n-well or deep n-well ring is refused a deep n-well. Inside a deep n-well every nfet takes the p-well net as its
 body, and its dummies are tied to that net. Sources that were on the old body
 net keep their net on a track of their own, so the rows are arranged again
 and the diffusion breaks may change. The pfet wells inside sit on the deep
@@ -218,6 +229,9 @@ Cell                   Built from
 ``mirror_three``       ``mirror``, L 4, three devices on ABCCBA
 ``mirror_fine``        ``mirror``, L 0.18, 1:8 on the default pattern
 ``mirror_pfet``        ``mirror``, pfet_01v8, W 2, L 1, 1:2
+``mirror_wide16``      ``mirror``, nfet_01v8, W 16, L 1, ABBA
+``mirror_pfet15``      ``mirror``, pfet_01v8, W 15, L 1, ABBA
+``mirror_w100``        ``mirror``, nfet_01v8, W 100, L 0.15, ABBA
 ``eapair``             ``pair``, pfet_01v8, W 4, L 0.5, ABBA/BAAB
 ``eapair_lvt``         ``pair``, pfet_01v8_lvt, W 4, L 0.5, ABBA/BAAB
 ``inverter_pair``      ``array``, two inverters, the nfets in one row, the pfets in
@@ -231,4 +245,8 @@ Cell                   Built from
 ``cap_ccap``           ``cap``, 80 units of 5 um, 4.2 pF
 ``res_divider``        ``res``, res_xhigh_po 0.69 um, 32 segments tapped at 16, ABBA
 ``res_high``           ``res``, res_high_po 1.41 um, six segments, taps 2 and 4, ABCCBA
+``ring_mixed_all``     ``ring --kind psub+nwell+dnw`` around ``inverter_pair``
+``ring_dnw_nwell``     ``ring --kind nwell`` around ``ring_array``
+``ring_psub_nwell``    ``ring --kind psub+nwell`` around ``tailmirror``
+``ring_nwell_dnw``     ``ring --kind dnw`` around ``ring_psub_nwell``
 =====================  ==========================================================

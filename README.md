@@ -131,17 +131,20 @@ from written estimates in `doc/` before their benches are run.
 | `cap_ratio` | `cap_mim_m3_1`, 5 um units, 1:4 with scale 2 | `cap_ratio_err`, `cap_spread`, `cap_total` | `doc/cap_ratio.rst` |
 | `res_divider` | `res_xhigh_po`, 0.69 um, 32 segments tapped at one half, ABBA | `div_ratio_err`, `div_ratio_spread`, `div_r_total` | `doc/res_divider.rst` |
 
-Ten drawing variants (with the 4.2 pF `cap_ccap` and the `res_high_po`
-string `res_high`) and three ringed tiles (`ring_tailmirror`, `ring_eapair`
-and `ring_array`) are signed off in DRC, LVS and PEX only, with no bench, to
-hold the drawing at the corners of its range. `doc/primitives.rst` lists
-them with the arguments that build them.
+Thirteen drawing variants (with the 4.2 pF `cap_ccap`, the `res_high_po`
+string `res_high`, and the tall-finger mirrors `mirror_wide16`,
+`mirror_pfet15` and `mirror_w100`) and seven ringed tiles (`ring_tailmirror`,
+`ring_eapair`, `ring_array` and four nested rings) are signed off in DRC, LVS
+and PEX only, with no bench, to hold the drawing at the corners of its range.
+`doc/primitives.rst` lists them with the arguments that build them.
 
 ## 5. Sub-blocks of ldo_fvf
 
 A block is a stack of tiles whose ports are joined in a routing channel on its
 left: each tile pin is brought down to met2 and run to a met3 column of its
-net, and the block's ports are met3 pins on those columns. Its plan lists the
+net. The block's ports are met3 pins on those columns, in rows of their own
+below the stack, so that a block holding this one reaches each pin on met2
+without entering its channel. Its plan lists the
 instances with the nets bound to their ports, and each instance's tile plan is
 written beside it. `netlist`, `gds` and `ring` take block plans as they take
 tile plans. The block netlist defines every tile as a subcircuit.
