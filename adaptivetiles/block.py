@@ -99,7 +99,7 @@ class Block:
         return draw(self, marks)
 
     def gds(self, path):
-        return tiler.save_gds(self.layout()[0], path)
+        return tiler.save_gds(self.layout()[0], path, self.dumps())
 
     def dumps(self):
         lines = ["# adaptivetiles block plan, written by adaptivetiles.block", "",
@@ -128,16 +128,33 @@ class Block:
         return texts
 
     def write(self, prefix):
-        """PREFIX.plan with a plan for each instance beside it, PREFIX.gds and PREFIX.spice."""
+        """PREFIX.plan with a plan for each instance beside it, PREFIX.gds and PREFIX.spice.
+
+        Every file is written, or none is.
+        """
         self.check()
-        texts = self.plans(os.path.dirname(prefix))
-        spice = self.spice()
-        lay = self.layout()[0]
-        for path, text in texts.items():
-            planfile.write_text(path, text)
-        planfile.write_text(prefix + ".plan", self.dumps())
-        planfile.write_text(prefix + ".spice", spice)
-        tiler.save_gds(lay, prefix + ".gds")
+        folder = os.path.dirname(prefix)
+        views = {}
+
+        def add(path, text):
+            if views.setdefault(path, text) != text:
+                raise PlanError(f"{path} would hold two different plans of block '{self.name}'")
+
+        def instances(block):
+            for inst in block.instances:
+                path = os.path.join(folder, f"{block.name}_{inst.name}.plan")
+                if isinstance(inst.tile, Block):
+                    add(path, inst.tile.dumps())
+                    instances(inst.tile)
+                else:
+                    add(path, planfile.dumps(inst.tile.plan))
+
+        instances(self)
+        add(prefix + ".plan", self.dumps())
+        source = "".join(views.values())
+        add(prefix + ".spice", self.spice())
+        add(prefix + ".gds", tiler.gds_writer(self.layout()[0]))
+        planfile.write_views(views, source)
         return prefix
 
 
@@ -155,9 +172,11 @@ def is_block(path):
     return isinstance(data.get("tile"), dict) and data["tile"].get("generator") == "block"
 
 
-def read(path):
-    if not os.path.isfile(path):
-        raise PlanError(f"{path}: no such plan file")
+def read(path, within=()):
+    """A block plan and the plans it names beside it; `within` holds the block plans around it."""
+    planfile.check_file(path)
+    if os.path.abspath(path) in within:
+        raise PlanError(f"{path}: a block plan holds itself")
     try:
         with open(path, "rb") as stream:
             data = tomllib.load(stream)
@@ -169,29 +188,39 @@ def read(path):
     if tile.get("format") != FORMAT or tile.get("generator") != "block":
         raise PlanError(f"{path}: not a block plan of format {FORMAT}")
     folder = os.path.dirname(path)
+    within = within + (os.path.abspath(path),)
     instances = []
-    for index, entry in enumerate(block.get("instance", [])):
+    for index, entry in enumerate(planfile._tables(block, "instance", f"{path}: block")):
         at = f"{path}: block.instance {index + 1}"
-        if not isinstance(entry, dict):
-            raise PlanError(f"{at}: not a table")
         name = planfile._require(entry, "name", str, at)
         sub = planfile._require(entry, "plan", str, at)
         nets = planfile._strings(entry, "nets", at)
+        try:
+            primitives.check_net(name)
+        except PlanError as error:
+            raise PlanError(f"{at}: {error}") from None
+        if os.path.basename(sub) != sub or not sub.endswith(".plan"):
+            raise PlanError(f"{at}: plan '{sub}' must name a .plan file beside the block plan")
         sub_path = os.path.join(folder, sub)
-        made = read(sub_path) if is_block(sub_path) else primitives.Tile(planfile.read(sub_path))
+        if is_block(sub_path):
+            made = read(sub_path, within)
+        else:
+            made = primitives.Tile(planfile.read(sub_path))
         instances.append(Instance(name, made, nets))
     found = []
-    for index, entry in enumerate(block.get("ring", [])):
+    for index, entry in enumerate(planfile._tables(block, "ring", f"{path}: block")):
         at = f"{path}: block.ring {index + 1}"
-        if not isinstance(entry, dict):
-            raise PlanError(f"{at}: not a table")
         found.append(Ring(planfile._require(entry, "kind", str, at),
                           planfile._require(entry, "net", str, at),
                           planfile._require(entry, "well", str, at)))
+    planfile.check_rings(found, path)
     result = Block(name=planfile._require(tile, "name", str, f"{path}: tile"),
                    ports=planfile._strings(block, "ports", f"{path}: block"),
                    instances=instances, rings=found)
-    result.check()
+    try:
+        result.check()
+    except PlanError as error:
+        raise PlanError(f"{path}: {error}") from None
     return result
 
 
@@ -339,12 +368,17 @@ def draw(block, marks=None):
 
 
 def ring(block, kind, name=None):
-    """The block wrapped in rings, with the tiles inside taking the rings' nets."""
+    """The block wrapped in rings, with the tiles inside taking the rings' nets.
+
+    Without a name the result is named as the ring command names it, e.g.
+    fvf_dnw_psub.
+    """
     kinds = primitives.ring_kinds(kind)
     if any(isinstance(inst.tile, Block) for inst in block.instances):
         raise PlanError(f"block '{block.name}' holds blocks; ring its tiles' blocks instead")
     result = copy.deepcopy(block)
-    result.name = primitives.check_net(name) if name is not None else block.name
+    result.name = primitives.check_net(name if name is not None
+                                       else "_".join([block.name] + kinds))
     inside_dnw = any(r.kind == "dnw" for r in result.rings)
 
     def bound(inst, nets):

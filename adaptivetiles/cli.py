@@ -4,9 +4,11 @@
 
 import argparse
 import os
+import re
 import sys
 
 from . import block as blocks, gmid, pdk, plan as planfile, resistors
+from .blocks.ldo_fvf import catalog
 from .plan import PlanError
 from .primitives import Tile, Unit, array, cap_array, mirror, pair, ring, ring_kinds
 
@@ -15,7 +17,17 @@ class Usage(Exception):
     pass
 
 
+# argparse takes only plain negative numbers for values; -1e-6 or -inf would
+# read as an unknown option and leave the option before them without its value
+NEGATIVE_NUMBER = re.compile(r"^-((\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|inf|infinity|nan)$",
+                             re.IGNORECASE)
+
+
 class Parser(argparse.ArgumentParser):
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self._negative_number_matcher = NEGATIVE_NUMBER
+
     def error(self, message):
         raise Usage(message)
 
@@ -79,7 +91,7 @@ def _parser():
     arr.add_argument("-o", "--output", required=True)
 
     sub = commands.add_parser("block", help="build a block of the LDO from its tiles")
-    sub.add_argument("name", help="fvf or detector")
+    sub.add_argument("name", help=f"one of {', '.join(catalog.BLOCKS)}")
     sub.add_argument("-o", "--output", required=True)
 
     wrap = commands.add_parser("ring", help="wrap a tile or block in rings")
@@ -91,7 +103,8 @@ def _parser():
     actions = tables.add_subparsers(dest="action", required=True, parser_class=Parser)
     sweep = actions.add_parser("build", help="sweep every device and corner into build/gmid")
     sweep.add_argument("--folder", default="build/gmid")
-    sweep.add_argument("--workers", type=int, default=2)
+    sweep.add_argument("--workers", type=int, default=2,
+                       help="ngspice runs at a time, at most one a corner")
     for action in ("point", "width"):
         look = actions.add_parser(action, help=f"look up a {action} in the tables")
         look.add_argument("--table", help="table file (default: the one of the current sweep)")
@@ -166,10 +179,12 @@ def _gmid(args):
     if args.action == "build":
         print(gmid.build(args.folder, args.workers))
         return
-    table = gmid.Tables(args.table or os.path.join("build", "gmid", f"tables-{gmid.key()}.npz"))
     if args.action == "width":
         if args.gmid is None:
             raise Usage("width needs --gmid")
+        gmid.check_current(args.id)
+    table = gmid.Tables(args.table or os.path.join("build", "gmid", f"tables-{gmid.key()}.npz"))
+    if args.action == "width":
         width = table.width_for(args.dev, args.corner, args.l, args.vds, args.id, args.gmid)
         print(f"width_um = {width:.6g}")
         return
@@ -185,8 +200,7 @@ def run(argv):
         tile.write(args.output)
         print(f"{args.output}.plan {args.output}.gds {args.output}.spice")
     elif args.command == "block":
-        from .blocks.ldo_fvf import subblocks
-        made = subblocks.build(args.name, _name(args.output))
+        made = catalog.build(args.name, _name(args.output))
         made.write(args.output)
         print(f"{args.output}.plan {args.output}.gds {args.output}.spice")
     elif args.command == "ring":
@@ -211,12 +225,19 @@ def run(argv):
     return 0
 
 
+def _fail(message):
+    print("adaptivetiles: error: " + " ".join(str(message).split()), file=sys.stderr)
+    return 2
+
+
 def main(argv=None):
     try:
         return run(sys.argv[1:] if argv is None else argv)
     except (Usage, PlanError, pdk.PdkError, gmid.GmidError) as error:
-        print(f"adaptivetiles: error: {error}", file=sys.stderr)
-        return 2
+        return _fail(error)
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        return _fail(f"{where}{error.strerror or error}")
 
 
 if __name__ == "__main__":

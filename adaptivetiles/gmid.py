@@ -5,6 +5,7 @@
 import hashlib
 import json
 import math
+import numbers
 import os
 import shutil
 import subprocess
@@ -31,6 +32,7 @@ FIELDS = ("id", "gm", "gds", "cgg")
 LIMITS = "signoff/ldo_fvf.limits.toml"
 RUN_LIMIT = 600                  # s, one ngspice run; a hung run fails
 FORMAT = 1
+MAX_WIDTH = pdk.W_MAX * pdk.MAX_FINGERS   # um, a full row of the widest fingers
 
 
 class GmidError(ValueError):
@@ -165,12 +167,20 @@ def key():
 
 def build(folder="build/gmid", workers=2):
     """Sweep every corner (or reuse the tables of the same inputs); returns the table path."""
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise GmidError(f"workers must be a whole number from 1 to the number of corners, "
+                        f"not {workers}")
+    found = corners()
+    if workers > len(found):
+        raise GmidError(f"workers {workers} is more than the {len(found)} corners, "
+                        f"one ngspice run each")
+    if os.path.exists(folder) and not os.path.isdir(folder):
+        raise GmidError(f"{folder} is a file, not a folder for the tables")
     path = os.path.join(folder, f"tables-{key()}.npz")
     if os.path.isfile(path):
         return path
-    found = corners()
     runs = os.path.join(folder, "runs")
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(_run, process, temp, os.path.join(runs, name))
                 for name, process, temp in found]
         results = [job.result() for job in jobs]
@@ -298,13 +308,24 @@ class Tables:
         The kit's models are binned in finger width, so the same total drawn as
         fingers of another width can carry 15% more or less.
         """
-        if not current > 0:
-            raise GmidError("the current must be above zero")
-        return current / self.point(device, corner, l, vds, gm_id=gm_id)["id_w"]
+        check_current(current)
+        width = current / self.point(device, corner, l, vds, gm_id=gm_id)["id_w"]
+        narrowest = pdk.device(device).w_min
+        if not narrowest <= width <= MAX_WIDTH:
+            raise GmidError(f"{current:g} A at gm/ID {gm_id:g} needs {width:.3g} um of {device}, "
+                            f"outside the {narrowest:g} to {MAX_WIDTH:g} um that tiles draw")
+        return width
 
     def current(self, device, corner, l, vds, vgs, width):
         """Drain current (A) of `width` um at one VGS."""
         return width * self.point(device, corner, l, vds, vgs=vgs)["id_w"]
+
+
+def check_current(current):
+    if isinstance(current, bool) or not isinstance(current, numbers.Real):
+        raise GmidError("the current must be a number of A")
+    if not math.isfinite(current) or not current > 0:
+        raise GmidError(f"the current {current} A must be finite and above zero")
 
 
 def worst(values, highest=True):

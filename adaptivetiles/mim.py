@@ -6,7 +6,7 @@ import string
 
 from . import pdk
 from .devices import box, column, label
-from .plan import Device, Plan, PlanError
+from .plan import Device, Plan, PlanError, check_size
 
 R = pdk.RULES
 
@@ -124,6 +124,60 @@ def check_grid(grid):
     points = set((round(x, 9), round(y, 9)) for x, y in middle.values())
     if len(points) > 1:
         raise PlanError("the capacitors do not share one centroid")
+
+
+# ------------------------------------------------------------------------------
+# Plan checks
+# ------------------------------------------------------------------------------
+
+
+def check_device(dev, placement):
+    """One capacitor or its dummies, as a plan file gives them."""
+    if dev.kind != "cap_mim_m3_1":
+        raise PlanError(f"'{dev.kind}' is not the MIM capacitor of a MIM placement")
+    for what, value in (("w", dev.w), ("l", dev.l)):
+        check_size(what, value, UNIT_MAX / 1000)
+        if pdk.to_nm(value) < UNIT_MIN:
+            raise PlanError(f"{what} {value:g} um is below the {UNIT_MIN / 1000:g} um unit "
+                            f"that the array draws")
+    if (dev.w, dev.l) != (placement.get("w"), placement.get("l")):
+        raise PlanError(f"unit {dev.w:g} by {dev.l:g} um differs from the placement's "
+                        f"{placement.get('w')!r} by {placement.get('l')!r}")
+    if not dev.d or not dev.s or dev.g or dev.b:
+        raise PlanError("a MIM capacitor has its top plate on d and its bottom plate on s, "
+                        "and no g or b net")
+
+
+def check_placement(plan):
+    """The unit grid against the capacitors of the circuit."""
+    grid, buses = plan.passive.get("grid"), plan.passive.get("buses")
+    if (not isinstance(grid, list) or not grid or not isinstance(buses, list)
+            or any(not isinstance(row, str) or not row or len(row) != len(grid[0])
+                   for row in grid)):
+        raise PlanError("the MIM placement needs a grid of rows of one length and its buses")
+    check_grid(grid)
+    counts = {}
+    for row in grid:
+        for letter in row:
+            counts[letter] = counts.get(letter, 0) + 1
+    if sum(count for letter, count in counts.items() if letter != DUMMY) > MAX_UNITS:
+        raise PlanError(f"an array holds at most {MAX_UNITS} units")
+    bottoms = {dev.s for dev in plan.devices}
+    if len(bottoms) != 1:
+        raise PlanError(f"the capacitors share one bottom plate, not {', '.join(sorted(bottoms))}")
+    named = {DUMMY if dev.dummy else dev.name: dev for dev in plan.devices}
+    if len(named) != len(plan.devices) or set(named) != set(counts):
+        raise PlanError(f"the grid holds {', '.join(sorted(counts))} and the circuit "
+                        f"{', '.join(sorted(named))}; each capacitor is one letter and the "
+                        f"dummies '{DUMMY}'")
+    for letter, dev in named.items():
+        if dev.fingers != counts[letter]:
+            raise PlanError(f"device '{dev.name}' has {dev.fingers} units in the circuit and "
+                            f"{counts[letter]} in the grid")
+        if dev.dummy and dev.d != dev.s:
+            raise PlanError(f"dummy '{dev.name}' must have both plates on the bottom plate")
+    if sorted(buses) != sorted(letter for letter in named if letter != DUMMY):
+        raise PlanError("the MIM placement needs one bus for each capacitor")
 
 
 # ------------------------------------------------------------------------------

@@ -2,8 +2,11 @@
 # plan.py : tile plan model and .plan files
 # ==============================================================================
 
+import importlib
+import math
 import os
-import tempfile
+import re
+import secrets
 import tomllib
 from dataclasses import dataclass, field
 
@@ -11,6 +14,7 @@ from . import pdk
 
 FORMAT = 1
 TERMINALS = ("d", "g", "s", "b")
+NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 class PlanError(ValueError):
@@ -155,19 +159,103 @@ def dumps(plan):
     return "\n".join(lines)
 
 
-def write_text(path, text):
-    """Write through a temporary file, so a failed write leaves the old file."""
-    folder = os.path.dirname(os.path.abspath(path))
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".tmp-")
+# ------------------------------------------------------------------------------
+# Writing views
+# ------------------------------------------------------------------------------
+
+# Plan text of every view written in this process, by absolute path, so that
+# a second cell of the same name cannot silently take over its files.
+WRITTEN = {}
+
+
+def _clash(path):
+    """Why `path` cannot take a file, or None."""
+    if os.path.isdir(path):
+        return f"{path} is a folder, not a file"
+    folder = os.path.dirname(path) or "."
+    while not os.path.exists(folder):
+        folder = os.path.dirname(folder) or "."
+    if not os.path.isdir(folder):
+        return f"cannot write {path}: {folder} is a file, not a folder"
+    return None
+
+
+def _make_folders(folder, made):
+    missing = []
+    while not os.path.exists(folder):
+        missing.append(folder)
+        folder = os.path.dirname(folder)
+    for name in reversed(missing):
+        os.mkdir(name)
+        made.append(name)
+
+
+def write_views(views, source=None):
+    """Write every view to a temporary file beside it, then rename them all into place.
+
+    `views` maps a path to its text, or to a function that writes the view to
+    the path it is given. Nothing is renamed until every view is written, and a
+    failure removes the temporary files and any folder made for them. `source`
+    is the plan text the views come from; a path that this process already
+    wrote from another plan is refused.
+    """
+    targets = {}
+    for path, view in views.items():
+        full = os.path.abspath(path)
+        if full in targets:
+            raise PlanError(f"{path} is written twice by one command")
+        targets[full] = (path, view)
+    for full, (path, _) in targets.items():
+        problem = _clash(path)
+        if problem:
+            raise PlanError(problem)
+        if source is not None and WRITTEN.get(full, source) != source:
+            raise PlanError(f"{path} was written from another plan in this session; "
+                            f"give this cell its own name or path")
+
+    made, staged = [], []
+    current = None
     try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
+        for full, (current, view) in targets.items():
+            _make_folders(os.path.dirname(full), made)
+            temporary = os.path.join(os.path.dirname(full),
+                                     f".tmp-{secrets.token_hex(4)}-{os.path.basename(full)}")
+            # created 0666 under the umask like any new file; mkstemp would give 0600
+            os.close(os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666))
+            staged.append((temporary, full))
+            if callable(view):
+                view(temporary)
+            else:
+                with open(temporary, "w") as stream:
+                    stream.write(view)
+        for temporary, full in staged:
+            current = targets[full][0]
+            os.replace(temporary, full)
+    except OSError as error:
+        _undo(staged, made)
+        raise PlanError(f"cannot write {current}: {error.strerror or error}") from None
     except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
+        _undo(staged, made)
         raise
+    if source is not None:
+        for full in targets:
+            WRITTEN[full] = source
+
+
+def _undo(staged, made):
+    for temporary, _ in staged:
+        if os.path.lexists(temporary):
+            os.unlink(temporary)
+    for folder in reversed(made):
+        try:
+            os.rmdir(folder)
+        except OSError:
+            pass
+
+
+def write_text(path, text):
+    """One file through a temporary file, so a failed write leaves the old file."""
+    write_views({path: text})
 
 
 def write(plan, path):
@@ -204,6 +292,13 @@ def _ints(table, key, where):
     return value
 
 
+def _tables(table, key, where):
+    entries = table.get(key, [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise PlanError(f"{where}: '{key}' must be a list of tables")
+    return entries
+
+
 def loads(text, where="plan"):
     try:
         data = tomllib.loads(text)
@@ -223,7 +318,7 @@ def loads(text, where="plan"):
         raise PlanError(f"{where}: [params] must be a table")
 
     devices = []
-    for index, entry in enumerate(circuit.get("device", [])):
+    for index, entry in enumerate(_tables(circuit, "device", f"{where}: circuit")):
         at = f"{where}: circuit.device {index + 1}"
         devices.append(Device(
             name=_require(entry, "name", str, at),
@@ -241,7 +336,7 @@ def loads(text, where="plan"):
         raise PlanError(f"{where}: the circuit has no device")
 
     rows = []
-    for index, entry in enumerate(drawing.get("row", [])):
+    for index, entry in enumerate(_tables(drawing, "row", f"{where}: drawing")):
         at = f"{where}: drawing.row {index + 1}"
         rows.append(Row(
             fingers=_strings(entry, "fingers", at),
@@ -258,10 +353,8 @@ def loads(text, where="plan"):
 
     risers = _strings(drawing, "risers", f"{where}: drawing") if "risers" in drawing else []
     rings = []
-    for index, entry in enumerate(drawing.get("ring", [])):
+    for index, entry in enumerate(_tables(drawing, "ring", f"{where}: drawing")):
         at = f"{where}: drawing.ring {index + 1}"
-        if not isinstance(entry, dict):
-            raise PlanError(f"{at}: not a table")
         rings.append(Ring(kind=_require(entry, "kind", str, at), net=_require(entry, "net", str, at),
                           well=_require(entry, "well", str, at)))
 
@@ -285,9 +378,18 @@ def loads(text, where="plan"):
     return plan
 
 
-def read(path):
-    if not os.path.isfile(path):
+def check_file(path):
+    """A plan path that names a readable file; the fault in one line otherwise."""
+    if os.path.isdir(path):
+        raise PlanError(f"{path} is a folder, not a plan file")
+    if not os.path.exists(path):
         raise PlanError(f"{path}: no such plan file")
+    if not os.path.isfile(path):
+        raise PlanError(f"{path} is not a regular file")
+
+
+def read(path):
+    check_file(path)
     try:
         with open(path, "rb") as stream:
             raw = stream.read()
@@ -298,37 +400,143 @@ def read(path):
 
 
 # ------------------------------------------------------------------------------
-# Consistency
+# Names and sizes
 # ------------------------------------------------------------------------------
 
 
-def check(plan, where="plan"):
-    names = [dev.name for dev in plan.devices]
-    if len(set(names)) != len(names):
-        raise PlanError(f"{where}: device names repeat")
-    nets = plan.nets()
-    for port in plan.ports:
-        if port not in nets:
-            raise PlanError(f"{where}: port '{port}' is on no device")
-    for port, net in plan.labels.items():
-        if port not in plan.ports or net != port:
-            raise PlanError(f"{where}: label '{port}' does not name a port")
-    for ring in plan.rings:
+def check_net(name):
+    if not isinstance(name, str) or not NET.fullmatch(name):
+        raise PlanError(f"net name '{name}' must be a letter followed by letters, digits or '_'")
+    return name
+
+
+def check_size(what, value, high):
+    """A size in um: a finite number, on the grid, above zero and at most `high`."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise PlanError(f"{what} must be a number of um")
+    if not math.isfinite(value):
+        raise PlanError(f"{what} {value} is not a finite number of um")
+    if value <= 0 or value > high:
+        raise PlanError(f"{what} {value:g} um is outside the range above 0 and up to {high:g} um")
+    if pdk.to_nm(value) < pdk.GRID or not pdk.on_grid(value):
+        raise PlanError(f"{what} {value:g} um is not a multiple of the {pdk.GRID} nm grid")
+
+
+def check_minimum(kind, w, l):
+    """Finger width and length of a kit transistor against its minimums."""
+    if not pdk.on_grid(w) or not pdk.on_grid(l):
+        raise PlanError(f"sizes must be on the {pdk.GRID} nm grid")
+    if l < kind.l_min - 1e-9:
+        raise PlanError(f"L {l:g} um is below the {kind.name} minimum of {kind.l_min:g} um")
+    if w < kind.w_min - 1e-9:
+        raise PlanError(
+            f"finger width {w:g} um is below the {kind.name} minimum of {kind.w_min:g} um")
+
+
+def check_rings(rings, where="plan"):
+    for ring in rings:
         if ring.kind not in RING_KINDS:
             raise PlanError(f"{where}: ring kind '{ring.kind}' is not one of {', '.join(RING_KINDS)}")
         if not ring.net or (ring.kind == "dnw") != bool(ring.well):
             raise PlanError(f"{where}: a {ring.kind} ring needs its net"
                             + (" and its p-well net" if ring.kind == "dnw" else " and no well net"))
+        for net in (ring.net, ring.well):
+            if net and not NET.fullmatch(net):
+                raise PlanError(f"{where}: ring net '{net}' must be a letter followed by letters, "
+                                f"digits or '_'")
+
+
+def _check_transistor(dev):
+    kind = pdk.device(dev.kind)
+    check_size("w", dev.w, pdk.W_MAX)
+    check_size("l", dev.l, pdk.L_MAX)
+    check_minimum(kind, dev.w, dev.l)
+
+
+# ------------------------------------------------------------------------------
+# Consistency
+# ------------------------------------------------------------------------------
+
+# The passive modules import this one, so their rules load on first use, as
+# their drawers do in tiler.
+PASSIVE_RULES = {"mim": "adaptivetiles.mim", "res": "adaptivetiles.resistors"}
+
+
+def _check_passives(plan, where):
+    kind = plan.passive.get("kind")
+    if not isinstance(kind, str) or kind not in PASSIVE_RULES:
+        raise PlanError(f"{where}: passive placement of kind '{kind}' is not one of "
+                        f"{', '.join(PASSIVE_RULES)}")
+    if plan.rows:
+        raise PlanError(f"{where}: a plan has rows or a passive placement, not both")
+    rules = importlib.import_module(PASSIVE_RULES[kind])
+    for dev in plan.devices:
+        try:
+            rules.check_device(dev, plan.passive)
+        except (PlanError, pdk.PdkError) as error:
+            raise PlanError(f"{where}: device '{dev.name}': {error}") from None
+    try:
+        rules.check_placement(plan)
+    except PlanError as error:
+        raise PlanError(f"{where}: {error}") from None
+
+
+def check(plan, where="plan"):
+    try:
+        check_net(plan.name)
+        for port in plan.ports:
+            check_net(port)
+        for dev in plan.devices:
+            check_net(dev.name)
+            for terminal in TERMINALS:
+                if dev.net(terminal):
+                    check_net(dev.net(terminal))
+    except PlanError as error:
+        raise PlanError(f"{where}: {error}") from None
+    names = [dev.name for dev in plan.devices]
+    if len(set(names)) != len(names):
+        raise PlanError(f"{where}: device names repeat")
+    for dev in plan.devices:
+        if isinstance(dev.fingers, bool) or not isinstance(dev.fingers, int) or dev.fingers < 1:
+            raise PlanError(f"{where}: device '{dev.name}' has no finger or unit")
+    nets = plan.nets()
+    for port in plan.ports:
+        if port not in nets:
+            raise PlanError(f"{where}: port '{port}' is on no device")
+    if len(set(plan.ports)) != len(plan.ports):
+        raise PlanError(f"{where}: a port is named twice")
+    for port, net in plan.labels.items():
+        if port not in plan.ports or net != port:
+            raise PlanError(f"{where}: label '{port}' does not name a port")
+    check_rings(plan.rings, where)
     if len(set(plan.risers)) != len(plan.risers):
         raise PlanError(f"{where}: a riser net repeats")
     for net in plan.risers:
         if net not in nets:
             raise PlanError(f"{where}: riser '{net}' is on no device")
+    if plan.passive:
+        _check_passives(plan, where)
+        return
+    for dev in plan.devices:
+        if pdk.is_passive(dev.kind):
+            raise PlanError(f"{where}: device '{dev.name}' is a {dev.kind}, which needs a "
+                            f"passive placement")
+        try:
+            _check_transistor(dev)
+        except (PlanError, pdk.PdkError) as error:
+            raise PlanError(f"{where}: device '{dev.name}': {error}") from None
+        if not all(dev.net(t) for t in TERMINALS):
+            raise PlanError(f"{where}: device '{dev.name}' leaves a terminal without a net")
     drawn = {name: 0 for name in names}
     for number, row in enumerate(plan.rows):
         at = f"{where}: drawing.row {number + 1}"
         if len(row.flips) != len(row.fingers):
             raise PlanError(f"{at}: flips and fingers differ in length")
+        if any(flip not in (0, 1) for flip in row.flips):
+            raise PlanError(f"{at}: every flip must be 0 or 1")
+        if len(row.fingers) > pdk.MAX_FINGERS:
+            raise PlanError(f"{at}: a row of {len(row.fingers)} fingers is longer than the "
+                            f"{pdk.MAX_FINGERS} a tile holds")
         for name in row.fingers:
             if name not in drawn:
                 raise PlanError(f"{at}: finger of unknown device '{name}'")
@@ -337,18 +545,6 @@ def check(plan, where="plan"):
             if not 0 < index < len(row.fingers):
                 raise PlanError(f"{at}: break {index} is outside the row")
     for dev in plan.devices:
-        if pdk.is_passive(dev.kind):
-            kind = pdk.PASSIVES[dev.kind]
-            if any(not dev.net(pin) for pin in kind.pins):
-                raise PlanError(f"{where}: device '{dev.name}' leaves a terminal of "
-                                f"{dev.kind} without a net")
-            if dev.fingers < 1:
-                raise PlanError(f"{where}: device '{dev.name}' has no unit")
-            continue
-        if dev.kind not in pdk.DEVICES:
-            raise PlanError(f"{where}: device '{dev.name}' is of unknown kind '{dev.kind}'")
-        if not all(dev.net(t) for t in TERMINALS):
-            raise PlanError(f"{where}: device '{dev.name}' leaves a terminal without a net")
         if drawn[dev.name] != dev.fingers:
             raise PlanError(
                 f"{where}: device '{dev.name}' has {dev.fingers} fingers in the circuit "

@@ -5,16 +5,15 @@
 import copy
 import math
 import os
-import re
 import string
 from dataclasses import dataclass
 
 from . import mim, netlist, pdk, plan as planfile, rings, tiler
-from .plan import RING_KINDS, TERMINALS, Device, Plan, PlanError, Ring, Row
+from .plan import (RING_KINDS, TERMINALS, Device, Plan, PlanError, Ring, Row, check_minimum,
+                   check_net, check_size)
 
 BREAK_COST = 1000
 MAX_ROWS = 16
-NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 # ------------------------------------------------------------------------------
@@ -27,6 +26,11 @@ class Tile:
         self.plan = plan
         self.folder = folder
         self._drawing = None
+
+    # A klayout Cell copies itself into its own layout, so a copied Tile would
+    # add a second top cell to the original's drawing; the copy draws anew.
+    def __deepcopy__(self, memo):
+        return Tile(copy.deepcopy(self.plan, memo), self.folder)
 
     def drawing(self):
         """The drawn layout, built once; raises PlanError for a plan that cannot be drawn."""
@@ -53,16 +57,14 @@ class Tile:
 
     def gds(self, path=None):
         path = path or os.path.join(self.folder, self.name + ".gds")
-        return tiler.save_gds(self.layout(), path)
+        return tiler.save_gds(self.layout(), path, planfile.dumps(self.plan))
 
     def write(self, prefix):
-        """Write PREFIX.plan, PREFIX.gds and PREFIX.spice, checking everything first."""
+        """Write PREFIX.plan, PREFIX.gds and PREFIX.spice, all or none of them."""
         text = planfile.dumps(self.plan)
-        spice = self.spice()
-        self.layout()
-        planfile.write_text(prefix + ".plan", text)
-        planfile.write_text(prefix + ".spice", spice)
-        self.gds(prefix + ".gds")
+        views = {prefix + ".plan": text, prefix + ".spice": self.spice(),
+                 prefix + ".gds": tiler.gds_writer(self.layout())}
+        planfile.write_views(views, text)
         return prefix
 
 
@@ -175,18 +177,6 @@ def spread(pattern, w, ratio):
     return finger / 1000, fingers, {letter: totals[letter] for letter in letters}
 
 
-def check_size(what, value, high):
-    """A size in um: a finite number, on the grid, above zero and at most `high`."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise PlanError(f"{what} must be a number of um")
-    if not math.isfinite(value):
-        raise PlanError(f"{what} {value} is not a finite number of um")
-    if value <= 0 or value > high:
-        raise PlanError(f"{what} {value:g} um is outside the range above 0 and up to {high:g} um")
-    if pdk.to_nm(value) < pdk.GRID or not pdk.on_grid(value):
-        raise PlanError(f"{what} {value:g} um is not a multiple of the {pdk.GRID} nm grid")
-
-
 def check_ratio(ratio):
     if ratio is None:
         return None
@@ -209,16 +199,6 @@ def check_row_length(fingers):
         raise PlanError(f"a row of {fingers} fingers is longer than the {pdk.MAX_FINGERS} a tile holds")
 
 
-def _check_size(kind, w, l):
-    if not pdk.on_grid(w) or not pdk.on_grid(l):
-        raise PlanError(f"sizes must be on the {pdk.GRID} nm grid")
-    if l < kind.l_min - 1e-9:
-        raise PlanError(f"L {l:g} um is below the {kind.name} minimum of {kind.l_min:g} um")
-    if w < kind.w_min - 1e-9:
-        raise PlanError(
-            f"finger width {w:g} um is below the {kind.name} minimum of {kind.w_min:g} um")
-
-
 def _tracks(row_devices, body, ports):
     nets = []
     for dev in row_devices:
@@ -227,12 +207,6 @@ def _tracks(row_devices, body, ports):
                 nets.append(net)
     ordered = [net for net in ports if net in nets] + [net for net in nets if net not in ports]
     return ordered + [body]
-
-
-def check_net(name):
-    if not isinstance(name, str) or not NET.fullmatch(name):
-        raise PlanError(f"net name '{name}' must be a letter followed by letters, digits or '_'")
-    return name
 
 
 # ------------------------------------------------------------------------------
@@ -272,7 +246,7 @@ def _check_unit(letter, unit):
     kind = pdk.device(unit.kind)
     check_size(f"W of {letter}", unit.w, pdk.W_MAX)
     check_size(f"L of {letter}", unit.l, pdk.L_MAX)
-    _check_size(kind, unit.w, unit.l)
+    check_minimum(kind, unit.w, unit.l)
     for net in (unit.d, unit.g, unit.s, unit.b):
         check_net(net)
     if isinstance(unit.per_slot, bool) or not isinstance(unit.per_slot, int) or unit.per_slot < 1:
@@ -440,7 +414,7 @@ def mirror(dev="nfet_01v8", w=2.0, l=1.0, ratio=None, pattern=None, dummies=1, n
     if pattern is None:
         pattern = default_pattern(ratio)
     finger, per_slot, totals = spread(pattern, w, ratio)
-    _check_size(kind, finger, l)
+    check_minimum(kind, finger, l)
     check_row_length(sum(per_slot[letter] * pattern.count(letter) for letter in per_slot)
                      + 2 * dummies)
 
@@ -497,7 +471,7 @@ def pair(dev="pfet_01v8", w=4.0, l=0.5, centroid="ABBA/BAAB", ratio=None, dummie
     if set("".join(rows)) != {"A", "B"}:
         raise PlanError(f"centroid '{centroid}' must hold the letters A and B and no other")
     finger, per_slot, totals = spread("".join(rows), w, ratio)
-    _check_size(kind, finger, l)
+    check_minimum(kind, finger, l)
     for row in rows:
         check_row_length(sum(per_slot[letter] for letter in row) + 2 * dummies)
     lengths = {sum(per_slot[letter] for letter in row) for row in rows}
@@ -604,10 +578,12 @@ def ring(tile, kind, name=None):
 
     Under a deep n-well the nfets and any inner substrate ring take the
     isolated p-well net, and the pfet wells join the deep n-well's net.
+    Without a name the result is named as the ring command names it, the
+    tile's name and the kinds in that order, e.g. mirror_dnw_psub.
     """
     kinds = ring_kinds(kind)
     plan = copy.deepcopy(tile.plan)
-    plan.name = check_net(name) if name is not None else plan.name
+    plan.name = check_net(name if name is not None else "_".join([plan.name] + kinds))
     plan.generator = "ring"
     plan.params = {"kind": kind, "around": tile.plan.name}
     inside_dnw = any(existing.kind == "dnw" for existing in plan.rings)
@@ -680,7 +656,7 @@ def cap_array(dev="cap_mim_m3_1", w=5.0, l=5.0, ratio=None, scale=1, units=None,
     _whole("dummy rings", dummies, 0, 2)
     _whole("scale", scale, 1, 16)
     given = [item is not None for item in (ratio, units, pattern)]
-    if sum(given) > 1:
+    if sum(given) != 1:
         raise PlanError("give one of a ratio, a unit count or a pattern")
     if pattern is not None:
         rows = split_rows(pattern)
@@ -690,7 +666,7 @@ def cap_array(dev="cap_mim_m3_1", w=5.0, l=5.0, ratio=None, scale=1, units=None,
             ratio = check_ratio(ratio)
             counts = {string.ascii_uppercase[k]: term * scale for k, term in enumerate(ratio)}
         else:
-            counts = {"A": _whole("units", 4 if units is None else units, 1, mim.MAX_UNITS)}
+            counts = {"A": _whole("units", units, 1, mim.MAX_UNITS)}
         if sum(counts.values()) > mim.MAX_UNITS:
             raise PlanError(f"an array holds at most {mim.MAX_UNITS} units")
         rows = mim.auto_grid(counts, pdk.to_nm(w), pdk.to_nm(l))

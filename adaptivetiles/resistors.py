@@ -93,6 +93,32 @@ def _placement(plan):
     return devices, flips, kind, width, length, body
 
 
+def check_device(dev, placement):
+    """One segment or the dummies of a string, as a plan file gives them."""
+    if dev.kind not in IMPLANT:
+        raise PlanError(f"'{dev.kind}' is not one of the kit's poly resistors "
+                        f"({', '.join(IMPLANT)})")
+    kind = pdk.passive(dev.kind)
+    check_size("w", dev.w, max(kind.widths))
+    if pdk.to_nm(dev.w) not in SLOTS:
+        raise PlanError(f"w {dev.w:g} um is not one of the kit's widths for {dev.kind} "
+                        f"({', '.join(f'{width:g}' for width in kind.widths)} um)")
+    check_size("l", dev.l, pdk.L_MAX)
+    if pdk.to_nm(dev.l) < L_MIN:
+        raise PlanError(f"l {dev.l:g} um is below the kit's minimum of {L_MIN / 1000:g} um")
+    if not (dev.d and dev.s and dev.b) or dev.g:
+        raise PlanError(f"a {dev.kind} segment has nets on d, s and b, and none on g")
+
+
+def check_placement(plan):
+    """Columns and flips of the string against the segments of the circuit."""
+    devices, flips, _kind, _width, _length, body = _placement(plan)
+    _heads(devices, flips, body)
+    if len(devices) > MAX_SEGMENTS + 2 * pdk.MAX_DUMMIES:
+        raise PlanError(f"a string holds at most {MAX_SEGMENTS} segments and "
+                        f"{pdk.MAX_DUMMIES} dummies at each end")
+
+
 def _heads(devices, flips, body):
     """Columns of every net at each end, as {net: {end: [column, ...]}}."""
     found = {}

@@ -3,13 +3,11 @@
 # ==============================================================================
 
 import importlib
-import os
-import tempfile
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from . import devices, pdk, rings
+from . import devices, pdk, plan as planfile, rings
 from .devices import DrawError, box, label, strip, via
 from .plan import PlanError
 
@@ -494,22 +492,24 @@ def layout(plan):
     return drawing.layout, drawing.top
 
 
-def save_gds(lay, path):
-    """Write a layout through a temporary file, without timestamps."""
+def gds_writer(lay):
+    """A function that writes the layout as GDS, without timestamps, to the path it gets."""
     options = kdb.SaveLayoutOptions()
     options.format = "GDS2"
     options.gds2_write_timestamps = False
-    folder = os.path.dirname(os.path.abspath(path))
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".tmp-", suffix=".gds")
-    os.close(handle)
-    try:
-        lay.write(temporary, options)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
+
+    def write(path):
+        try:
+            lay.write(path, options)
+        except RuntimeError as error:
+            raise OSError(0, str(error).split("\n")[0], path) from None
+
+    return write
+
+
+def save_gds(lay, path, source=None):
+    """Write a layout through a temporary file; see plan.write_views for `source`."""
+    planfile.write_views({path: gds_writer(lay)}, source)
     return path
 
 

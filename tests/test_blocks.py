@@ -8,7 +8,7 @@ import tomllib
 import pytest
 
 from adaptivetiles import block, pdk
-from adaptivetiles.blocks.ldo_fvf import subblocks
+from adaptivetiles.blocks.ldo_fvf import catalog
 from conftest import ROOT, all_files, run_cli
 
 IDEAL = re.compile(r"^[RCLVIEGFHB]", re.I)
@@ -27,7 +27,7 @@ def subckts(spice):
                                          ("detector", ["detector_mos", "detector_vbp",
                                                        "detector"])])
 def test_block_netlist_defines_every_cell(name, cells):
-    spice = subblocks.build(name).spice()
+    spice = catalog.build(name).spice()
     assert subckts(spice) == cells
     used = {[t for t in line.split() if "=" not in t][-1]
             for line in spice.splitlines() if line.startswith("X")}
@@ -37,7 +37,7 @@ def test_block_netlist_defines_every_cell(name, cells):
 
 
 def test_fvf_devices_and_nets():
-    spice = subblocks.build("fvf").spice()
+    spice = catalog.build("fvf").spice()
     assert "XA_0 C VBN B VSS sky130_fd_pr__nfet_01v8 w=4 l=1" in spice      # MN1
     assert "XB_0 B C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1" in spice      # MN2
     assert spice.count("C VBP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4") == 2  # MP1
@@ -98,14 +98,14 @@ def test_damaged_block_plan_fails(workdir, damage):
 
 
 def test_block_port_must_exist():
-    made = subblocks.build("fvf")
+    made = catalog.build("fvf")
     made.ports.append("NOWHERE")
     with pytest.raises(block.PlanError, match="NOWHERE"):
         made.spice()
 
 
 def test_second_deep_well_around_a_block_is_refused():
-    inner = block.ring(subblocks.build("fvf"), "dnw")
+    inner = block.ring(catalog.build("fvf"), "dnw")
     with pytest.raises(block.PlanError, match="deep n-well"):
         block.ring(inner, "dnw")
 

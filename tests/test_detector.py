@@ -9,7 +9,7 @@ import re
 
 import pytest
 
-from adaptivetiles.blocks.ldo_fvf import subblocks
+from adaptivetiles.blocks.ldo_fvf import catalog, subblocks
 from conftest import ROOT, bench_deck, figures, run_ngspice
 
 PATH = os.path.join(ROOT, "studies", "detector", "trip.py")
@@ -194,7 +194,7 @@ def cells(tmp_path_factory):
     for name in ("fvf", "detector"):
         paths[name] = str(folder / f"{name}.spice")
         with open(paths[name], "w") as stream:
-            stream.write(subblocks.build(name).spice())
+            stream.write(catalog.build(name).spice())
     return paths
 
 

@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from adaptivetiles import block, pdk
-from adaptivetiles.blocks.ldo_fvf import subblocks
+from adaptivetiles.blocks.ldo_fvf import catalog
 from adaptivetiles.devices import box
 
 BLOCKS = ["bias", "ea", "gate_driver", "tails", "divider", "comp", "fvf", "detector", "ldo_fvf"]
@@ -38,20 +38,20 @@ def layer_boxes(top, name):
 @pytest.mark.parametrize("name", BLOCKS)
 def test_block_nets_are_apart(name):
     marks = []
-    lay, top = subblocks.build(name).layout(marks)
+    lay, top = catalog.build(name).layout(marks)
     assert block.crowding(lay, top, marks) == []
 
 
 def test_ea_marks_reach_into_the_driver():
     marks = []
-    subblocks.build("ea").layout(marks)
+    catalog.build("ea").layout(marks)
     nets = {net for net, _, _ in marks}
     assert {"AMP", "OUT", "driver/DG", "driver/Y", "driver/PD"} <= nets
     assert "driver/GATE" not in nets and "driver/IN" not in nets
 
 
 def test_port_pins_sit_in_rows_under_the_content():
-    made = subblocks.build("gate_driver")
+    made = catalog.build("gate_driver")
     lay, top = made.layout()
     pins = sorted(layer_boxes(top, "met3.pin"), key=lambda pin: -pin.top)
     assert len(pins) == len(made.ports)

@@ -7,6 +7,7 @@ from ...plan import PlanError
 from ...primitives import Unit, array, cap_array, pair
 from ...resistors import res_string
 from . import subblocks
+from .bias import bias
 
 PORTS = ["VIN", "VSS", "VREF", "VOUT", "SENSE", "FAST"]
 
@@ -222,8 +223,6 @@ def comp(name="comp", scheme="miller"):
 
 
 def ldo_fvf(name="ldo_fvf", scheme=SCHEME):
-    from .bias import bias
-
     if scheme not in SCHEMES:
         raise PlanError(f"compensation scheme '{scheme}' is not one of {', '.join(SCHEMES)}")
     chosen = SCHEMES[scheme]

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 from ...block import Block, Instance
-from ...plan import PlanError
 from ...primitives import Unit, array, cap_array
 
 # ------------------------------------------------------------------------------
@@ -111,22 +110,3 @@ def detector(name="detector"):
     hold = cap_array(w=5.0, l=5.0, units=DETECTOR["vbp_cap_units"], name=f"{name}_vbp")
     return Block(name=name, ports=ports, instances=[Instance("mos", mos, list(ports)),
                                                     Instance("vbp", hold, ["VBP", "VIN"])])
-
-
-SUBBLOCKS = {"fvf": fvf, "detector": detector}
-
-
-def registry():
-    """Every block and sub-block that 'adaptivetiles block' builds, by name."""
-    from . import bias, ldo
-    found = dict(SUBBLOCKS)
-    found.update({"bias": bias.bias, "ea": ldo.ea, "gate_driver": ldo.gate_driver, "tails": ldo.tails, "pass": ldo.pass_device,
-                  "divider": ldo.divider, "comp": ldo.comp, "ldo_fvf": ldo.ldo_fvf})
-    return found
-
-
-def build(name, cell=None):
-    known = registry()
-    if name not in known:
-        raise PlanError(f"no block '{name}' (blocks: {', '.join(sorted(known))})")
-    return known[name](cell or name)

@@ -37,8 +37,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list, which is not a
 sign-off.
 
-The Python packages are `klayout` (for `klayout.db`) and `pytest`, both taken
-from PyPI as named. No package had to be replaced by another.
+The Python packages are `klayout` (for `klayout.db`), `numpy` and `pytest`,
+all taken from PyPI as named. No package had to be replaced by another.
 
 ## 3. Usage
 
@@ -68,19 +68,23 @@ device, finger W and L in um, and its drain, gate, source and body nets.
 `mirror` and `pair` are presets of it. `ring` wraps a tile in a substrate-tap
 ring (`psub`), an n-tap ring in an n-well (`nwell`) or a deep n-well with its
 n-well ring and p-well taps (`dnw`), and writes the result beside the input as
-`PREFIX_KINDS` unless `-o` is given. Every ring net is a port, and nfets inside
-a deep n-well take its p-well net (`VPW`) as their body. The pattern rules,
-the rings and every parameter are in `doc/primitives.rst`. `tile cap` draws
-`cap_mim_m3_1` units on a shared bottom plate, one capacitor in each unit row
-and every capacitor on one centroid. `tile res` draws a tapped string of poly
-resistor segments, with an interleaved section pattern for a divider.
+`PREFIX_KINDS` unless `-o` is given. In Python `ring` names its result the same
+way, so `r` above is `mirror_dnw_psub`, and a call that would write another plan
+over files that one session has already written is refused. Every ring net is
+a port, and nfets inside a deep n-well take its p-well net (`VPW`) as their
+body. The pattern rules, the rings and every parameter are in
+`doc/primitives.rst`. `tile cap` draws `cap_mim_m3_1` units on a shared bottom
+plate, one capacitor in each unit row and every capacitor on one centroid.
+`tile res` draws a tapped string of poly resistor segments, with an interleaved
+section pattern for a divider.
 `netlist` prints the reference subcircuit of a plan, and `gds PLAN -o FILE`
 draws a plan again.
 
 Bad input gets one line on standard error and exit status 2, and no file is
-written or changed. Every size is checked before anything is drawn. The
-accepted inputs are listed in the following table, and anything else is
-refused.
+written or changed. Every size is checked before anything is drawn, and every
+view is written to a temporary file and renamed into place only once all of
+them are written. The accepted inputs are listed in the following table, and
+anything else is refused.
 
 | Input | Accepted |
 |---|---|
@@ -100,7 +104,11 @@ refused.
 | `tile cap` | `cap_mim_m3_1`; units of 3 to 30 um; one of `--units` (1 to 256), `--ratio` with `--scale` (1 to 16) or `--pattern`; a placement with one centroid, which allows at most one capacitor with an odd unit count; 0 to 2 dummy rings |
 | `tile res` | `res_high_po` or `res_xhigh_po` at a kit width (0.35, 0.69, 1.41, 2.85, 5.73 um); body 0.51 to 100 um; 1 to 256 segments; taps on existing segment boundaries; a section pattern that divides the segment count |
 | `ring --kind` | `psub`, `nwell` or `dnw`, or several joined by `+`, each once; one deep n-well in a tile |
-| plan file, `--around` | present, readable, TOML of plan format 1, consistent |
+| plan file, `--around` | present, readable, TOML of plan format 1, consistent, with every device size passing the checks above |
+| block plan | instance plans beside it, none holding the block again |
+| `-o` | a name as for nets, in a folder that can be written, where no output is a folder |
+| `gmid width --id` | a finite current above zero whose width lies between the device's minimum finger and 25600 um, a row of 256 fingers of 100 um |
+| `gmid build --workers` | a whole number from 1 to the number of corners |
 
 A letter of the pattern is one slot of the row. Without `--ratio` every slot
 holds one unit of `--w` by `--l`. With `--ratio` each device has that many
