@@ -4,6 +4,13 @@
 
 from . import pdk
 
+# A device of this many fingers or more is written as one instance. Its
+# fingers are drawn for current or for a fault patch rather than for
+# matching, and one instance per finger made every run of ldo_fvf several
+# times slower. The kit scales mismatch by 1/sqrt(l*w*mult), so mult keeps the
+# spread of the whole device that of its fingers; LVS multiplies by m.
+MERGED_FINGERS = 100
+
 
 def spice(plan):
     """Subcircuit text of the circuit part; the drawing part is never read."""
@@ -20,6 +27,12 @@ def spice(plan):
                              f"{kind.params(dev.w, dev.l)}")
             continue
         kind = pdk.DEVICES[dev.kind]
+        if dev.fingers >= MERGED_FINGERS:
+            lines.append(
+                f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} {kind.model} "
+                f"w={pdk.spice_number(dev.w)} l={pdk.spice_number(dev.l)} "
+                f"m={dev.fingers} mult={dev.fingers}")
+            continue
         for finger in range(dev.fingers):
             lines.append(
                 f"X{dev.name}_{finger} {dev.d} {dev.g} {dev.s} {dev.b} {kind.model} "

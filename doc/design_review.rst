@@ -156,7 +156,7 @@ listed in the following table with what covers each today.
      - high
      - Boost current in one driver branch pulls the gate to VSS with FAST high, and at power-up node C starts at 0 V, so the comparator holds the boost on while VOUT rises.
      - Boost into the OTA tail and equally into both driver branches; the ``loop`` deck fails unless VOUT regulates; the detector is held off until the bias is ready.
-     - In part. The ``detector`` block has the READY input (BOOST = SNK and READY, or FAST), and the ``bias`` block raises READY 0.6 to 0.9 ms after the start of a 100 us VIN ramp, after node C has settled at every corner (``studies/bias/README.rst``). The boost goes to the OTA tail only and not into the gate driver, so forcing it on cannot move the gate open-loop. ``benches/loop.sp`` stops with an error unless VOUT is within 3% of 1.2 V at its operating point, and ``tests/test_loop.py`` holds that with VOUT 10% low. ``benches/startup.sp`` prints when READY last rises and the highest BOOST before it. READY rises 597 to 882 us after the ramp starts, after VOUT has settled at every corner, and BOOST stays below 0.48 V until then, so start-up overshoots by 0.84% at most (``doc/ldo_fvf.rst`` section 5).
+     - In part. The ``detector`` block has the READY input (BOOST = SNK and READY, or FAST), and the ``bias`` block raises READY 0.6 to 0.9 ms after the start of a 100 us VIN ramp, after node C has settled at every corner (``studies/bias/README.rst``). The boost feeds the OTA tail, and the gate driver through a tail share and a pull-up of twice that share with no switched sink (review D1 and D2), so forcing it on moves the gate by 0.6 mV at ``ff_hot`` without load (``tests/test_loop.py``). ``benches/loop.sp`` stops with an error unless VOUT is within 3% of 1.2 V at its operating point, and ``tests/test_loop.py`` holds that with VOUT 10% low. ``benches/startup.sp`` prints when READY last rises and the highest BOOST before it, and start-up overshoots by 0.84% at most (``doc/ldo_fvf.rst`` section 5).
    * - C5
      - moderate
      - A part with 19.5 mV of comparator mismatch at -40 C rests at a margin of 0.95, so the boost stays on, and no row runs ``iq`` or the rest margin with samples.
@@ -185,12 +185,12 @@ They are listed in the following table with what covers each today.
      - critical
      - 1 uA of boost added to the driver's tail with equal currents in both output branches leaves the pull-down at 50 nA while the pair's gm rises about fifty times. The driver's own margin at 1 uA of load falls from 73 to 77 deg to about -75 deg, so the driver oscillates whenever the boost asserts at light load, and ``pm_boost_on`` at the VOUT probe cannot see it.
      - The driver's boost share goes to its tail, and about twice that share as a pull-up from VIN into the gate node with no switched sink. The driver's margin with the boost on is a figure of the loop study.
-     - Nothing yet. The boost feeds the OTA tail only, so the driver carries no boost current today. The boost path into the driver comes with build step 6a (``ldo_fvf:spec:undershoot_idle``).
+     - Built and run. The driver's boost share is 100 fingers of W 0.42 L 4 um on the boost mirror's gate into its tail (0.94 to 1.04 uA), and the pull-up 200 fingers of the same unit into the gate (1.91 to 2.16 uA), so the pull-up is twice the share at every corner. ``studies/loop/driver.sp`` with the tails block and BOOST, at seven corners and seven loads, gives at least 66.8 deg with the boost on and 64.8 deg with it off (``studies/loop/README.rst`` section 6). With the pull-up held off the same deck gives -73.9 deg at 1 uA, the state of this finding, and the driver passes through it only during the 0.3 us by which the pull-up's gate lags the share's.
    * - D2
      - high
      - Equal switched currents in both driver branches are no DC balance. W 1 L 0.5 mirrors of a 1 uA reference sink 1.172 uA against 0.957 uA sourced at ``ff_hot``, which drives the gate to VSS with FAST high and no load.
      - No switched sink, and a ``loop`` run at ``ff_hot`` without load with FAST forced.
-     - Nothing yet, for the reason of D1. ``benches/loop.sp`` already stops unless VOUT regulates at its operating point (``tests/test_loop.py``).
+     - Built and run. The boost path has no switched sink. ``tests/test_loop.py::test_forced_boost_leaves_the_gate_at_ff_hot_without_load`` runs the ``loop`` deck at ``ff_hot`` without load with FAST forced, and holds VOUT within 3% of 1.2 V and the gate within 0.1 V of where it sits with FAST low (0.6 mV apart).
    * - D3
      - high
      - An ``nfet_01v8_lvt`` pair at 0.6 V leaves its tail a VDS of 0.6 V less the pair's VGS, 0.07 V at 3.4 uA of adaptive tail and 0.02 to 0.05 V with the boost at ``ss_cold``, against 80 mV.
@@ -200,12 +200,12 @@ They are listed in the following table with what covers each today.
      - high
      - The CI estimate of 54.5 minutes on two cores counts two fault copies and leaves out the block's DRC, LVS and extraction, the idle-step testbench and three more fault entries, about 80 to 86 minutes in all.
      - Every testbench and fault entry of later steps is counted when CI is measured at the layout step, and MOS instances and run lengths are cut before the faults are added.
-     - Nothing yet (``misses:ci_budget_extracted``).
+     - In part. The netlist writes a device of 100 fingers or more (the pass device and the three boost outputs) as one instance with the kit's multiplier, which brought the reference netlist from 821 transistor instances back to 275 and a mismatch sample of the ``detector`` testbench from 7.8 s to 2.9 s (``doc/ldo_fvf.rst`` section 6). The block's DRC, LVS and extraction and the fault entries are not measured yet (``misses:ci_budget_extracted``).
    * - D5
      - moderate
      - The boost mirror's output is ten W 1 L 0.5 fingers. A width of 1/100 is below the kit's minimum, so the patched ``make block`` exits 2 and ``signoff`` counts the crash as no catch.
      - Every boost output is drawn as at least 100 unit fingers, and the patch keeps one of each hundred.
-     - Nothing yet (``faults:boost_mirror_shrink``).
+     - In part. Every boost output is a whole multiple of 100 fingers (100 into the OTA tail from a ten-finger reference, 100 and 200 into the gate driver), so a patch that keeps one of each hundred keeps 1, 1 and 2 fingers. The fault entries come with build step 7b (``faults:boost_mirror_shrink``).
 
 The same review drew 54 tiles and blocks that the project had never built,
 from the README's commands and accepted ranges, and found nine drawing

@@ -14,8 +14,11 @@ ldo_fvf: low-quiescent LDO, schematic
 current-mirror OTA on a fixed 60 nA tail drives the gate of a ``pfet_01v8``
 pass device through a unity-gain gate driver. A sense copy of the pass device
 adds tail current to the OTA and bias to the driver above about 15 uA of
-load. This is scheme C of the loop study (``studies/loop/README.rst``). The FVF filter sees the slope of SENSE through Ccap,
-and its detector switches a boost mirror into the OTA tail while VOUT falls.
+load. This is scheme C of the loop study (``studies/loop/README.rst``). The
+FVF filter sees the slope of SENSE through Ccap, and its detector switches a
+boost mirror on while VOUT falls. The mirror adds about 15 uA to the OTA's
+tail, 1 uA to the gate driver's tail and 2 uA of pull-up at the gate, which
+the driver's pull-down carries (section 5).
 The block is assembled by ``adaptivetiles block ldo_fvf -o build/ldo_fvf``
 from the plans of its sub-blocks, and its reference netlist defines every
 sub-cell. It has no layout yet, so every figure below is of the schematic.
@@ -53,11 +56,11 @@ each are listed in the following table.
      - ``pfet_01v8_lvt`` pair of four W 8 L 1 units each on ABBA/BAAB, ``nfet_01v8`` loads and ``pfet_01v8`` mirror of four W 16 L 0.5 fingers each, and the gate driver
      - pair offset (``doc/eapair.rst``); the loads' length sets the OTA gain near 100 for the phase margin, and their area holds their mismatch (``studies/loop/README.rst`` section 2)
    * - gate driver (in ea)
-     - ``pfet_01v8_lvt`` pair of two W 2 L 1 fingers each, ``nfet_01v8`` mirror W 2 L 2, four W 2 L 0.5 nfet pull-down fingers, a pfet pull-up of five VTP fingers (50 nA) and 1/3 of the sense current above the threshold, a tail of two VTP fingers (20 nA) and 1/6 of that current, Cm of 38 MIM units (about 2 pF) from Y to the gate
-     - architecture, section 4.4 (scheme C); ``tests/test_ldo.py`` holds it within 1.4 mV of its input from 0.2 to 1.2 V and within 53 mV of either rail at five corners
+     - ``pfet_01v8_lvt`` pair of two W 2 L 1 fingers each, ``nfet_01v8`` mirror W 2 L 2, four W 2 L 0.5 nfet pull-down fingers, a pfet pull-up of five VTP fingers (50 nA) and 1/3 of the sense current above the threshold, a tail of two VTP fingers (20 nA) and 1/6 of that current, Cm of 38 MIM units (about 2 pF) from Y to the gate; while the boost is on, 100 ``pfet_01v8`` fingers of W 0.42 L 4 on BG add about 1 uA to the tail and 200 more on BGD about 2 uA of pull-up
+     - architecture, sections 4.4 (scheme C) and 4.5 (boost shares, ``studies/loop/README.rst`` section 6); ``tests/test_ldo.py`` holds it within 1.4 mV of its input from 0.2 to 1.2 V and within 53 mV of either rail at five corners
    * - tails
-     - fixed tail of six VTP fingers (60 nA), a load tail of twice the sense current above a 10 nA threshold, boost mirror of ten W 1 L 0.5 fingers from a switched reference of about 1.7 uA
-     - scheme C of the loop study
+     - fixed tail of six VTP fingers (60 nA), a load tail of twice the sense current above a 10 nA threshold, and the boost mirror: a switched reference of ten W 1 L 0.5 fingers on BG (1.5 uA at ``tt``), 100 such fingers into the OTA tail, and BGD, which follows BG through ten ``res_high_po`` segments
+     - scheme C and section 6 of the loop study
    * - pass
      - 150 fingers of W 5 L 0.5 (750 um) and a W 0.5 sense finger
      - ``doc/ldo_sizing.rst`` (523 um at ``ss_cold``) with margin for the amplifier's swing
@@ -74,6 +77,14 @@ each are listed in the following table.
      - sink of 20 MN2 copies, source of 20 MP1 fingers, boost logic, 1 pF from VIN to VBP
      - ``studies/detector/README.rst``
 
+The boost outputs of the gate driver sit in arrays of their own, in rows of
+13 fingers. They raised the outline of ``gate_driver`` from 6,131 um2 to
+17,782 um2, of ``ea`` from 11,308 um2 to 26,893 um2 and of ``tails`` from
+1,838 um2 to 4,998 um2 (``signoff run signoff/ldo_parts.toml``, against a
+build of the earlier sizes). In rows of 25 within the driver's own array they
+had made ``gate_driver`` 25,204 um2. Every sub-block stays clean in DRC, LVS
+and extraction in ``signoff/ldo_parts.toml``.
+
 3. Operating point at ``tt``
 ============================
 
@@ -86,18 +97,19 @@ through its own 0 V source, run by ``tests/test_ldo.py``), at 1.8 V and
 Sub-block   Current, nA
 ==========  ==========
 bias        32.1
-ea          155.0
-tails       76.5
+ea          155.3
+tails       76.6
 pass        302.9
 fvf         2.0
 detector    20.8
-total       589.4
+total       589.8
 ==========  ==========
 
 The pass device carries the 300 nA of the divider, which is the largest
 branch. The ``tails`` current is the 60 nA tail and the 10 nA threshold
 source, and the load tail is off at zero load. The ``ea`` current is the
-OTA's output mirror and the driver's 20 nA tail and 50 nA pull-up.
+OTA's output mirror and the driver's 20 nA tail and 50 nA pull-up. The boost
+mirror is off at rest, and its gates sit at VIN.
 
 4. Results on the schematic
 ===========================
@@ -111,41 +123,43 @@ signoff/ldo_fvf.toml`` on the reference netlist, and the DC error from
 =======  ========  ====================  ====================
 Corner   iq, uA    highest error, %      lowest error, %
 =======  ========  ====================  ====================
-tt       0.589     +0.907                -0.650
+tt       0.590     +0.907                -0.650
 ss_cold  0.471     +0.869                -0.529
-ss_hot   0.555     +0.934                -0.740
-ff_cold  0.624     +0.881                -0.494
+ss_hot   0.556     +0.934                -0.740
+ff_cold  0.625     +0.881                -0.494
 ff_hot   0.730     +0.952                -0.768
-sf       0.571     +0.901                -0.727
-fs       0.604     +0.915                -0.611
+sf       0.572     +0.901                -0.727
+fs       0.605     +0.915                -0.611
 =======  ========  ====================  ====================
 
 Every corner holds ``iq`` below the specification's 1.5 uA with at least
 2.0 times margin. The DC error stays within 0.96% without mismatch. The OTA
 gain of about 100 that the phase margin needs leaves the error 1.5% lower at
 5 mA than at no load, and the divider's trim centres that range. With 30
-mismatch samples at ``tt``, ``signoff run`` gives 2.43% for ``vout_err_hi``
-and -2.75% for ``vout_err_lo`` at 3 sigma, against 3%. Before the trim,
+mismatch samples at ``tt``, ``signoff run`` gives 2.53% for ``vout_err_hi``
+and -2.84% for ``vout_err_lo`` at 3 sigma, against 3% (run S). Before the trim,
 with the same loads and tail, they were 1.61% and -3.56%. With the earlier
 OTA loads of W 8 L 1 um, whose gain of about 700 failed the margin, they were
-2.24% and -2.78%.
+2.24% and -2.78%. Before the boost fed the gate driver they were 2.43% and
+-2.75%, and with the boost outputs written finger by finger 2.56% and
+-2.82%. The errors without mismatch did not move, so the difference lies in
+the samples themselves: the kit draws mismatch instance by instance, so both
+added fingers and fingers merged into one instance (section 6) change the
+draws.
 
 Two own rows of ``signoff/ldo_fvf.toml`` run 30 mismatch samples at each of
 the seven corners. ``iq_sampled`` holds every sample below 1.5 uA (0.43 to
-0.84 uA), and ``rest_margin`` holds the detector's rest margin inside the
-block above 0 at 3 sigma (0.57 at ``ss_cold`` at worst), both from the
-same ``signoff run``. They are stretch rows, printed but not gating, because
-an own row fails while the block has no layout and the locked list of open
-items has no row for it. Both read one run of ``benches/block_rest.sp`` a
+0.82 uA), and ``rest_margin`` holds the detector's rest margin inside the
+block above 0 at 3 sigma (0.64 at ``ss_cold`` at worst), both from the
+same ``signoff run`` (run S, highest sample 0.835 uA at ``ff_hot``). They are stretch rows, printed but not gating, because
+an own row fails while the block has no layout. Both read one run of ``benches/block_rest.sp`` a
 sample, which takes the quiescent current and then holds the comparator node
-for the rest margin. The 210 runs took 3 minutes on eight cores (``signoff
-sim signoff/ldo_fvf.toml detector --schematic --samples 30``), and one takes
-10.6 s on one core (section 6).
+for the rest margin. One sample takes 4.9 s on one core (section 6).
 
 The loop and PSRR benches run on the schematic at every corner in the same
-``signoff run``. The phase margin is at least 49.5 deg with the boost held
-off (``ss_cold``, 1 mA) and 66 deg with it forced on, over loads of 1 uA to
-5 mA. PSRR at 100 kHz and 5 mA is 35.5 to 36.4 dB against the 40 dB row, and
+``signoff run``. The phase margin is at least 49.4 deg with the boost held
+off (``ss_cold``, 1 mA) and 77.2 deg with it forced on (``fs``, 5 mA), over
+loads of 1 uA to 5 mA. PSRR at 100 kHz and 5 mA is 35.5 to 36.4 dB against the 40 dB row, and
 36.6 to 41.1 dB at 1 MHz against the 50 dB stretch row. The loop study
 (``studies/loop/README.rst``) gives the margins at every load, the choice of
 scheme C and the attempts at the PSRR row. The transient rows follow in
@@ -165,93 +179,130 @@ the same ``signoff run signoff/ldo_fvf.toml`` on the reference netlist.
 ``benches/loadstep.sp`` steps the load from 100 uA to 5 mA in 1 us at 10 us
 and runs 60 us past the edge. Its settling time is the last time VOUT is
 outside 3% of the VOUT of a separate 5 mA operating point, counted from the
-start of the edge, or the whole run where VOUT ends outside. ``startup.sp``
-ramps VIN from 0 to ``{vdd}`` in 100 us and runs to 2.05 ms, and
-``linestep.sp`` steps VIN over 1.6 V to 1.95 V and back at 5 mA, starting
-from the end nearer the corner's supply.
+start of the edge, or the whole run where VOUT ends outside.
+``benches/loadstep_idle.sp`` makes the same step from 1 uA and runs 80 us
+past the edge, and a run that ends outside the band stops with an error and
+gives no figure. ``startup.sp`` ramps VIN from 0 to ``{vdd}`` in 100 us and
+runs to 2.05 ms, and ``linestep.sp`` steps VIN over 1.6 V to 1.95 V and back
+at 5 mA, starting from the end nearer the corner's supply.
 
-=======  =================  ============  ============  ============  ==========
-Corner   Undershoot, mV     Settling, us  Start-up, us  Overshoot, %  Line, %
-=======  =================  ============  ============  ============  ==========
-tt       23.0               0             126.5         0.80          0.38
-ss_cold  23.8               0             173.5         0.74          0.32
-ss_hot   35.0               0             150.5         0.79          0.25
-ff_cold  13.5               0             113.4         0.79          0.48
-ff_hot   20.9               0             111.0         0.84          0.43
-sf       29.1               0             163.5         0.77          0.32
-fs       18.6               0             113.6         0.82          0.39
-=======  =================  ============  ============  ============  ==========
+=======  ===========  ===========  ===========  ===========  ============  ============  ==========
+Corner   Undershoot,  Settling,    From idle,   From idle,   Start-up, us  Overshoot, %  Line, %
+         mV           us           mV           us
+=======  ===========  ===========  ===========  ===========  ============  ============  ==========
+tt       22.8         0            38.5         0            126.5         0.80          0.38
+ss_cold  23.7         0            39.5         0            173.5         0.74          0.32
+ss_hot   34.1         0            47.3         0            150.5         0.79          0.25
+ff_cold  13.4         0            31.9         0            113.4         0.79          0.48
+ff_hot   20.7         0            38.0         0            111.0         0.84          0.43
+sf       28.9         0            39.6         0            163.5         0.77          0.32
+fs       18.5         0            38.5         0            113.6         0.82          0.39
+=======  ===========  ===========  ===========  ===========  ============  ============  ==========
 
-VOUT never leaves the 3% band after the load step, so the settling time is
-0 at every corner. The undershoot does not depend on the boost
-(``studies/loop/README.rst`` section 5). At start-up the bias raises READY
-597 to 882 us after the ramp begins, well after VOUT has settled, and BOOST
-stays below 0.48 V until then (``signoff sim signoff/ldo_fvf.toml startup
---schematic``, figures ``ready_us`` and ``boost_before_ready_v``).
+VOUT never leaves the 3% band after either load step, so both settling times
+are 0 at every corner. The locked step does not depend on the boost
+(``studies/loop/README.rst`` section 5). The step from idle does: with READY
+held low it undershoots 88 to 164 mV and settles in 20 to 49 us, and it
+misses the 100 mV row at five corners (section 6.5 of the loop study, whose
+figures with the boost enabled equal those of the table within 0.01 mV). At
+start-up the bias raises READY 597 to 882 us after the ramp begins, well
+after VOUT has settled, and BOOST stays below 0.51 V until then, its highest
+at ``ss_cold`` with VIN at 1.6 V (figures ``ready_us`` and
+``boost_before_ready_v`` of ``benches/startup.sp`` in the same run).
+
+The boost mirror's outputs are listed in the following table, with their
+currents with FAST forced at no load (run D of the loop study, section 6.1).
+Every output is a whole multiple of 100 unit fingers.
+
+===================  ========================  =======  =======  ========  ========
+Output               Unit                      Fingers  tt, uA   ss_cold   ff_hot
+===================  ========================  =======  =======  ========  ========
+reference diode      ``pfet_01v8`` W 1 L 0.5   10       1.51     0.91      2.13
+OTA tail             ``pfet_01v8`` W 1 L 0.5   100      14.6     8.3       21.4
+driver tail share    ``pfet_01v8`` W 0.42 L 4  100      0.98     1.04      0.94
+gate pull-up         ``pfet_01v8`` W 0.42 L 4  200      1.99     2.16      1.91
+===================  ========================  =======  =======  ========  ========
+
+The tail share slews the driver's Miller capacitor at 0.47 to 0.52 V/us, so
+the gate reaches its 5 mA point 1.0 to 1.4 us after the boost asserts, while
+the 100 mV row leaves about 13 us after the detector's 6 to 7 us. The
+pull-up follows the share by 0.28 to 0.36 us through a ten-segment
+``res_high_po`` string, which halves the gate's rise as the boost asserts:
+FAST forced without load lifts the gate 47 to 50 mV for about 0.3 us, against
+94 to 127 mV with the pull-up arriving with the share. In a step from idle
+the gate rises 25 to 35 mV there, and in the locked step at ``ff_cold``,
+``ff_hot`` and ``fs``, where the gate is at rest when the boost asserts, 53
+to 105 mV, which costs VOUT at most 1.0 mV. The driver's own loop keeps
+64.8 deg with the boost off and 66.8 deg with it on over seven corners and
+seven loads, and with FAST forced at ``ff_hot`` without load the gate moves
+by 0.6 mV (``tests/test_loop.py``). Every share keeps 4 VT across it at
+``ss_cold`` and ``ff_hot``. The driver's tail share keeps the least, 0.123 V
+at ``ss_cold`` and 0.202 V at ``ff_hot`` with FAST forced at no load, and it
+drops below 4 VT there at ``ss_hot`` (0.103 V) and ``sf`` (0.095 V) (loop
+study, section 6.4).
+
+The detector asserts the boost once more 129 to 204 us after some steps from
+idle while VOUT is flat, and once during a load release at ``ss_cold``.
+``studies/detector/README.rst`` section 10 gives the cause, a ringing of
+node C, and the reasons for leaving it.
 
 6. Run time of the sign-off
 ===========================
 
+The boost outputs of section 5 are drawn as 400 fingers, and with them the
+block has 821 transistor fingers against 414 before. The reference netlist
+writes a device of 100 fingers or more as one instance with the kit's
+multiplier (``m`` and ``mult`` together, ``adaptivetiles/netlist.py``), which
+covers the pass device and the three boost outputs. LVS multiplies by ``m``,
+and the kit scales a device's mismatch by 1/sqrt(l w mult), so the instance
+draws the spread of all its fingers together. The netlist then holds 275
+transistor instances. The worst figure of every row without mismatch is
+the same to three digits in run S as in the same run with one instance a
+finger.
+
 The run time of one simulation of each bench is listed in the following
-table, measured on this machine with one ngspice thread at ``tt`` on the
-reference netlist. A mismatch sample takes longer than a nominal run because
-the kit expands its mismatch parameters for every transistor instance (7.3 s
-of the 10.6 s of a ``detector`` sample). The count is the runs of one
-``signoff run signoff/ldo_fvf.toml``.
+table. The first column is the netlist before the boost path (414 instances),
+the second the boost path with one instance a finger (821), and the third the
+netlist as built (275). Each figure is one run of the deck that ``signoff
+run signoff/ldo_fvf.toml`` wrote at ``tt``, on one ngspice thread of this
+machine while other jobs shared it (run T). The count is the runs of one
+``signoff run``.
 
-==========  =====================  ==========  ======  ===========
-Bench       Deck's run             s per run   Runs    CPU, s
-==========  =====================  ==========  ======  ===========
-iq          operating point        3.9         7       27
-detector    two operating points,  10.6        210     2226
-            30 samples
-dcreg       DC sweep, 30 samples   11.3        30      340
-loop        AC, 20 points a        7.5         70      525
-            decade, 1 mHz to
-            100 MHz
-psrr        AC, 100 kHz to 1 MHz   5.7         7       40
-loadstep    71 us, 50 ns steps     30.6        7       214
-linestep    110 us, 50 ns steps    26.8        7       188
-startup     2.05 ms, 1 us steps    44.5        7       312
-total                                          345     3872
-==========  =====================  ==========  ======  ===========
+=============  =====================  ==========  ==========  ==========  ======
+Bench          Deck's run             414, s      821, s      275, s      Runs
+=============  =====================  ==========  ==========  ==========  ======
+iq             operating point        1.7         5.3         4.6         7
+detector       two operating points,  2.4         7.8         4.9         210
+               30 samples
+dcreg          DC sweep, 30 samples   4.5         16.7        6.6         30
+loop           AC, 20 points a        3.8         10.5        5.8         70
+               decade, 1 mHz to
+               100 MHz
+psrr           AC, 100 kHz to 1 MHz   2.7         21.6        4.5         7
+loadstep       71 us, 50 ns steps     18.1        60.4        12.2        7
+loadstep_idle  91 us, 50 ns steps                 78.7        11.6        7
+linestep       110 us, 50 ns steps    18.7        56.9        8.8         7
+startup        2.05 ms, 1 us steps    29.0        69.3        13.7        7
+=============  =====================  ==========  ==========  ==========  ======
 
-The sum over two cores is 32 minutes. A clean clone of this project ran
-``.ci/run`` pinned to two cores of this machine (``taskset -c 0,1``) in
-40 minutes 11 s. Its ``ldo_fvf`` rows took 1527 s (25.5 minutes), and
-everything before them, set-up, ``make tiles parts block``, pytest (657 s)
-and the sign-off of ``tiles`` and ``ldo_parts``, took about 14.5 minutes.
+The ``spec`` group of the whole sign-off took 241 s on this machine's eight
+cores (run S), against 1,358 s on four cores with one instance a finger. The
+``detector`` bench's 210 mismatch samples are half of the simulation time.
+A clean clone of the project ran ``.ci/run`` pinned to two cores of this
+machine (``taskset -c 0,1``, run C) in CI_TWO_CORES. The extracted sign-off,
+with the block's DRC, LVS and extraction and the fault entries, is not
+measured yet (``misses:ci_budget_extracted``).
 
-The extracted sign-off is expected to cost about the same per run. A
-mismatch sample of the ``detector`` bench in ``signoff/ldo_parts.toml`` took
-2.02 s on the extracted fvf and detector and 2.06 s on their schematics. The
-expected two-core CI duration of the full extracted sign-off is estimated in
-the following table, with a quarter added to every simulation for the
-parasitics of the larger block.
+The runs named in this document are listed in the following table.
 
-=============================================  ===========
-Part                                           Minutes
-=============================================  ===========
-set-up, ``make tiles parts block``, pytest,    14.5
-``signoff/tiles.toml`` and ``ldo_parts.toml``
-(measured)
-``ldo_fvf`` simulations (25.5 measured, plus   32
-25%)
-two fault copies, each rebuilt with ``make     8
-block`` and running the 7 ``loadstep`` runs
-of its row
-DRC, LVS and extraction of ``ldo_fvf``         not measured
-total without the layout checks                54.5
-=============================================  ===========
-
-That leaves 5.5 minutes for the block's DRC, LVS and extraction, which take
-about 40 s for the three cells of ``ldo_parts`` on two cores, so the margin
-is thin (``misses:ci_budget_extracted``). The ``detector`` bench's 210
-mismatch samples are 58% of the simulation time, and most of each sample is
-the expansion of the kit's mismatch parameters for the transistors. A
-scratch run without the 478 MIM units or without the 195 resistor segments
-of the netlist was no faster, but one with the pass device's 150 fingers
-written as one instance with a multiplier of 150 took 5.3 s against 10.6 s,
-with the same quiescent current within 1%. Writing parallel unit transistors
-with a multiplier, where LVS accepts it, is the first way to widen the
-margin.
+===  ======================================================================  ==========================================
+Run  Command                                                                 Output
+===  ======================================================================  ==========================================
+S    ``make parts block``, then ``signoff run signoff/ldo_fvf.toml``         ``build/signoff/ldo_fvf/spec/table.md`` and
+                                                                             ``values.csv``
+T    ``/usr/bin/time ngspice -b run.sp`` with ``set num_threads=1`` in a     the elapsed time of each run
+     copy of each bench's ``tt`` folder of run S; the 414 and 821 columns
+     by the same method on the netlists of those two designs
+C    a clean clone with ``shared/`` beside it, ``HOME`` empty,               the time of the whole run
+     ``CI=true taskset -c 0,1 bash .ci/run``
+===  ======================================================================  ==========================================

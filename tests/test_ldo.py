@@ -68,8 +68,8 @@ def test_driver_is_a_parameter_of_ea():
     bare = ldo.ea("ea", driver=False)
     driven = ldo.ea("ea", driver=True)
     assert bare.ports == ["INP", "INN", "TAIL", "OUT", "VIN", "VSS"]
-    assert driven.ports == ["INP", "INN", "TAIL", "OUT", "VTP", "ISNS", "VIN", "VSS"]
-    assert ".subckt ea_driver IN GATE VTP ISNS VIN VSS" in driven.spice()
+    assert driven.ports == ["INP", "INN", "TAIL", "OUT", "VTP", "ISNS", "BG", "BGD", "VIN", "VSS"]
+    assert ".subckt ea_driver IN GATE VTP ISNS BG BGD VIN VSS" in driven.spice()
     assert "ea_driver" not in bare.spice()
     assert "ldo_fvf_ea_driver" in ldo.ldo_fvf().spice()
 

@@ -114,7 +114,8 @@ def test_block_margin_against_an_inductor_break(tmp_path, block):
 # gain times gm of the pass device over the reactance of Cout.
 def test_block_crossover_against_pass_gm_and_cout(tmp_path, block):
     bench = figures(loop_bench(tmp_path, block, iload="100u").stdout)
-    gm = " + ".join(f"@m.xdut.xpass.xa_{k}.msky130_fd_pr__pfet_01v8[gm]" for k in range(150))
+    # the pass device's fingers are one instance, whose gm counts every finger
+    gm = "@m.xdut.xpass.xa.msky130_fd_pr__pfet_01v8[gm]"
     deck = bench_deck(os.path.join("..", "tests", "cases", "loop_parts.sp"), block)
     result = run_ngspice(deck.replace("PASS_GM", gm), str(tmp_path))
     pass_gm = figures(result.stdout)["pass_gm"]
@@ -123,6 +124,17 @@ def test_block_crossover_against_pass_gm_and_cout(tmp_path, block):
     k = int(np.argmin(np.abs(np.log(frequency / (bench["ugf_khz"] * 1e3)))))
     hand = divider[k] * amplifier[k] * pass_gm / (2 * math.pi * 1e-6)
     assert hand == pytest.approx(bench["ugf_khz"] * 1e3, rel=0.25)
+
+
+# With FAST forced at ff_hot and no load the boost adds no current that the
+# driver's own loop does not carry, so the gate stays where the loop puts it.
+def test_forced_boost_leaves_the_gate_at_ff_hot_without_load(tmp_path, block):
+    corner = study.corners()["ff_hot"]
+    found = {boost: study.run("loop", "ff_hot", corner, {"iload": "0", "boost": boost}, block,
+                              str(tmp_path / f"boost{boost}"))
+             for boost in (0, 1)}
+    assert abs(found[1]["vout_err_pct"]) < 3
+    assert found[1]["gate_v"] == pytest.approx(found[0]["gate_v"], abs=0.1)
 
 
 # ------------------------------------------------------------------------------
@@ -193,3 +205,142 @@ def test_missing_figure_fails(tmp_path, block):
             study.run("loop", "tt", corner, {}, block, str(tmp_path / "run"))
     finally:
         study.BENCHES["loop"] = saved
+
+
+# ------------------------------------------------------------------------------
+# Study measurements of the load steps
+# ------------------------------------------------------------------------------
+
+TIMES = np.arange(0, 250e-6, 50e-9)
+
+
+def dips(first, second):
+    """VOUT at 1.2 V with two dips leaving the 36 mV band, at 20 us and 60 us."""
+    vout = np.full_like(TIMES, 1.2)
+    vout[(TIMES > 20e-6) & (TIMES < 25e-6)] -= first
+    vout[(TIMES > 60e-6) & (TIMES < 65e-6)] -= second
+    return vout
+
+
+# the last time outside the band counts, whichever dip is deeper
+@pytest.mark.parametrize("first, second", [(0.08, 0.04), (0.04, 0.08)])
+def test_settling_takes_the_last_excursion(first, second):
+    found = study.settling(TIMES, dips(first, second), 1.2)
+    assert found == pytest.approx(65e-6 - study.EDGE, abs=0.1e-6)
+
+
+def test_settling_inside_the_band_is_zero():
+    assert study.settling(TIMES, dips(0.035, 0.035), 1.2) == 0
+
+
+def test_settling_of_a_wave_ending_outside_the_band_fails():
+    vout = np.full_like(TIMES, 1.2)
+    vout[TIMES > 20e-6] -= 0.037
+    with pytest.raises(study.StudyError):
+        study.settling(TIMES, vout, 1.2)
+
+
+def boost(*spans, vdd=1.8):
+    wave = np.zeros_like(TIMES)
+    for start, stop in spans:
+        wave[(TIMES >= start) & (TIMES < stop)] = vdd
+    return wave
+
+
+# a gate that rises by `first` after the first assertion and `second` after the late one
+def gate(first, second):
+    wave = np.full_like(TIMES, 1.0)
+    wave[(TIMES >= 17e-6) & (TIMES < 17.5e-6)] += first
+    wave[(TIMES >= 150e-6) & (TIMES < 150.5e-6)] += second
+    return wave
+
+
+@pytest.mark.parametrize("first, second", [(0.030, 0.010), (0.010, 0.030)])
+def test_step_figures_find_the_first_and_the_late_assertion(first, second):
+    found = study.step_figures(TIMES, dips(0.02, 0.0), gate(first, second),
+                               boost((16.9e-6, 70e-6), (149.9e-6, 180e-6)), 1.8, 1.2)
+    assert found["assertions"] == 2
+    assert found["assert_us"] == pytest.approx(6.9, abs=0.06)
+    assert found["kick_mv"] == pytest.approx(1e3 * first, abs=0.01)
+    assert found["late_us"] == pytest.approx(139.9, abs=0.06)
+    assert found["late_kick_mv"] == pytest.approx(1e3 * second, abs=0.01)
+    assert found["late_span_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_step_figures_of_a_wave_ending_outside_the_band_give_no_settling():
+    vout = np.full_like(TIMES, 1.2)
+    vout[TIMES > 20e-6] -= 0.037
+    found = study.step_figures(TIMES, vout, gate(0, 0), boost(), 1.8, 1.2)
+    assert "settling_us" not in found
+    assert found["end_mv"] == pytest.approx(-37, abs=0.01)
+
+
+def test_step_figures_without_an_assertion():
+    found = study.step_figures(TIMES, dips(0.02, 0.0), gate(0, 0), boost(), 1.8, 1.2)
+    assert found["assertions"] == 0 and "assert_us" not in found and "late_us" not in found
+
+
+@pytest.mark.parametrize("text", ["", "time v(vout)\n0 1.2\n", "time v(vout) v(xdut.gate) v(xdut.boost)\n0 1.2 x 0\n"])
+def test_missing_or_garbled_step_wave_fails(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(study.StudyError):
+        study.step_file(str(path), 1.8, 1.2)
+
+
+def idle_rows(off, on, settling_off=30.0, settling_on=0.0):
+    return [{"corner": "tt", "ready": 0, "undershoot_mv": off, "settling_us": settling_off},
+            {"corner": "tt", "ready": 1, "undershoot_mv": on, "settling_us": settling_on}]
+
+
+# just past 100 mV and 50 us either way, with and without the boost
+@pytest.mark.parametrize("rows, found", [
+    (idle_rows(100.1, 99.9), ["tt"]), (idle_rows(99.9, 99.9), []), (idle_rows(100.1, 100.1), []),
+    (idle_rows(90, 40, settling_off=50.1), ["tt"]), (idle_rows(120, 40, settling_on=50.1), [])])
+def test_design_figure_just_past_the_idle_rows(rows, found):
+    assert study.design_figure(rows) == found
+
+
+# a held-off run that ends outside the band has missed the settling row
+def test_design_figure_counts_a_wave_ending_outside_the_band():
+    rows = idle_rows(90, 40)
+    del rows[0]["settling_us"]
+    rows[0]["end_mv"] = -37.0
+    assert study.design_figure(rows) == ["tt"]
+    del rows[0]["end_mv"]
+    with pytest.raises(study.StudyError):
+        study.design_figure(rows)
+
+
+def test_design_figure_needs_both_runs():
+    with pytest.raises(study.StudyError):
+        study.design_figure(idle_rows(120, 40)[1:])
+
+
+# ------------------------------------------------------------------------------
+# Gate driver with the boost on
+# ------------------------------------------------------------------------------
+
+
+# With the boost on, the driver's own loop crosses over where the gm of one
+# side of its pair meets Cm, as in a Miller-compensated two-stage amplifier.
+# Cm is measured alone in the same run.
+def test_driver_crossover_with_the_boost_against_pair_gm_and_cm(tmp_path):
+    paths = study.netlists(str(tmp_path / "nets"))
+    corner = study.corners()["tt"]
+    params = {"load": "1u", "excess": "0", "boost": 1}
+    found = study.run("driver", "tt", corner, params, paths["driver"], str(tmp_path / "loop"))
+    deck = study.deck(study.BENCHES["driver"][0], corner, params, paths["driver"])
+    side = " + ".join(f"@m.xpair.xa_{k}.msky130_fd_pr__pfet_01v8_lvt[gm]" for k in range(2))
+    deck = deck.replace("xcm    y gate ldo_fvf_ea_driver_cm\n",
+                        "xcm    y gate ldo_fvf_ea_driver_cm\nxcmtest ct 0 ldo_fvf_ea_driver_cm\n"
+                        "vct    ct 0 dc 0 ac 1\n")
+    deck = deck.replace("op\n", f"op\nlet side = {side}\necho \"pair_gm = $&side\"\n", 1)
+    deck = deck.replace("ac dec 20 1 100meg\n", "ac dec 20 1 100meg\nlet cmv = -imag(i(vct)) / "
+                        "(2 * pi * real(frequency))\nmeas ac cm_f find cmv at=1e6\n"
+                        "echo \"cm_f = $&cm_f\"\n")
+    result = run_ngspice(deck, str(tmp_path))
+    parts = figures(result.stdout)
+    hand = parts["pair_gm"] / (2 * math.pi * parts["cm_f"])
+    assert parts["cm_f"] == pytest.approx(2e-12, rel=0.2)
+    assert found["ugf_khz"] * 1e3 == pytest.approx(hand, rel=0.25)

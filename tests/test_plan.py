@@ -164,3 +164,24 @@ def test_every_coordinate_on_grid():
                 box = shape.box
                 for value in (box.left, box.bottom, box.right, box.top):
                     assert value % pdk.GRID == 0, name
+
+
+# ------------------------------------------------------------------------------
+# Netlist of many-finger devices
+# ------------------------------------------------------------------------------
+
+
+def test_many_fingers_make_one_instance_with_the_kits_multiplier():
+    from adaptivetiles import Unit, array, netlist
+
+    def lines(fingers):
+        tile = array({"A": Unit("pfet_01v8", 1.0, 0.5, "D", "G", "S", "VDD")}, "A" * fingers,
+                      dummies=0)
+        return [line for line in tile.spice().splitlines() if line.startswith("X")]
+
+    below = lines(netlist.MERGED_FINGERS - 1)
+    assert len(below) == netlist.MERGED_FINGERS - 1
+    assert all(" m=" not in line for line in below)
+    at = lines(netlist.MERGED_FINGERS)
+    count = netlist.MERGED_FINGERS
+    assert at == [f"XA D G S VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={count} mult={count}"]

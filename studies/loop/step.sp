@@ -1,6 +1,8 @@
-* step.sp : ldo_fvf undershoot for the 100 uA to 5 mA step, boost enabled or held off
-* ngspice -b, with the models, {vdd}, {ready} and the ldo_fvf subcircuit included
+* step.sp : ldo_fvf load step with the boost enabled or held off, for the loop study
+* ngspice -b, with the models, {vdd}, {before}, {after}, {ready} and the ldo_fvf subcircuit included
 
+.param before = 100u
+.param after = 5m
 .param ready = 1
 
 * ------------------------------------------------------------------ supplies
@@ -10,9 +12,11 @@ vref   vref 0 0.6
 vfast  fast 0 0
 
 * ------------------------------------------------------------------ load
+* The DC value is the operating point that sets the final VOUT; the transient
+* steps from {before} to {after} at 10 us with a 1 us edge.
 cout   vout esr 1u
 resr   esr vss 15m
-iload  vout vss pwl(0 100u 20u 100u 21u 5m)
+iload  vout vss dc {after} pwl(0 {before} 10u {before} 11u {after})
 
 * ------------------------------------------------------------------ block
 xdut   vin vss vref vout vout fast ldo_fvf
@@ -22,12 +26,21 @@ xdut   vin vss vref vout vout fast ldo_fvf
 vready xdut.ready 0 {ready * vdd}
 
 .control
-tran 50n 100u
-meas tran before find v(vout) at=19.9u
-meas tran lowest min v(vout) from=20u to=100u
-meas tran boost_high max v(xdut.boost) from=20u to=100u
+op
+let final_v = v(vout)
+echo "final_v = $&final_v"
+
+* Long enough for the detector's late assertions, about 200 us after the edge
+tran 50n 250u
+meas tran before find v(vout) at=9.9u
+meas tran lowest min v(vout) from=10u to=250u
+meas tran highest max v(vout) from=10u to=250u
 let undershoot = 1000 * (before - lowest)
+let overshoot = 1000 * (highest - before)
 echo "undershoot_mv = $&undershoot"
-echo "boost_peak_v = $&boost_high"
+echo "overshoot_mv = $&overshoot"
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(vout) v(xdut.gate) v(xdut.boost)
 .endc
 .end

@@ -1,5 +1,5 @@
 # ==============================================================================
-# study.py : loop gain, PSRR and undershoot of ldo_fvf schemes A, B and C
+# study.py : loop gain, PSRR and load steps of ldo_fvf schemes A, B and C
 # ==============================================================================
 
 import argparse
@@ -24,11 +24,25 @@ RUNS = os.path.join(ROOT, "build", "studies", "loop")
 WORKERS = 2
 
 LOADS = ("1u", "10u", "100u", "300u", "1m", "2m", "5m")
-STEP_CORNERS = ("tt", "ss_cold", "ff_hot")
+STEP_CORNERS = ("tt", "ss_cold", "ff_hot")                    # schemes A and B, further steps
+# Load before and after the edge; idle and locked run at every corner on scheme C
+STEPS = {"idle": ("1u", "5m"), "locked": ("100u", "5m"), "heavy": ("1u", "10m"),
+         "release": ("5m", "1u")}
+EDGE = 10e-6                                                  # s, start of step.sp's edge
+BAND = 0.03                                                   # of the final VOUT
+KICK_WINDOW = 3e-6                                            # s after an assertion
+FLAT_WINDOW = 5e-6                                            # s before a late assertion
+IDLE_LIMITS = {"undershoot_mv": 100.0, "settling_us": 50.0}
+PAPER = {"undershoot_mv": 89.0, "settling_us": 94.0}          # % less with the boost, Table 3
+PAPER_STEP = (630, 70, 430, 25)             # mV and us, LDO A and the proposed LDO, 1 uA to 10 mA
+WAVE = ("time", "v(vout)", "v(xdut.gate)", "v(xdut.boost)")
+TEXT = ("scheme", "bench", "corner", "iload", "load", "before", "after", "error")
 IDLE_CORNERS = ("tt", "ff_hot")                               # gate swing at no load
 # Load and sense current above the tails' threshold (1/1500 of the load less 10 nA)
-DRIVER_LOADS = {"1u": 0.0, "300u": 190e-9, "5m": 3.3e-6}
-DRIVER_CORNERS = ("tt", "ss_cold", "ff_hot")
+DRIVER_LOADS = {"1u": 0.0, "10u": 0.0, "100u": 56.7e-9, "300u": 190e-9, "1m": 657e-9,
+                "2m": 1.32e-6, "5m": 3.32e-6}
+DRIVER_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs")
+DRIVER_PM_MIN = 45.0                                          # deg, with the boost on or off
 PM_MIN = {0: 40.0, 1: 15.0}                                   # deg, boost off and on
 
 BENCHES = {
@@ -36,8 +50,9 @@ BENCHES = {
              ("vout_err_pct", "gate_v", "pm_deg", "ugf_khz", "gm_db", "t100k_db")),
     "psrr": (os.path.join(ROOT, "benches", "psrr.sp"),
              ("vout_err_pct", "psrr_100k_db", "psrr_1m_db", "gate_vin_100k")),
-    "step": (os.path.join(HERE, "step.sp"), ("undershoot_mv", "boost_peak_v")),
-    "driver": (os.path.join(HERE, "driver.sp"), ("gate_v",)),
+    "step": (os.path.join(HERE, "step.sp"), ("final_v", "undershoot_mv", "overshoot_mv")),
+    "driver": (os.path.join(HERE, "driver.sp"), ("gate_v", "tail_headroom_v")),
+    "fast": (os.path.join(HERE, "fast.sp"), ("kick_mv", "dip_mv", "vout_rise_mv")),
 }
 
 
@@ -97,6 +112,8 @@ def run(bench, corner_name, corner, params, netlist, folder):
     found = spicedeck.figures(result.stdout, names, folder, StudyError)
     if bench == "driver":
         found.update(margins_file(os.path.join(folder, "loop.txt")))
+    if bench == "step":
+        found.update(step_file(os.path.join(folder, "wave.txt"), corner["vdd"], found["final_v"]))
     return found
 
 
@@ -162,6 +179,97 @@ def worst(rows, key="pm_deg"):
     return min(rows, key=lambda row: row[key])
 
 
+def settling(times, vout, final, edge=EDGE, band=BAND):
+    """Seconds from the edge to the last sample outside `band` of `final`, 0 if none.
+
+    A wave that ends outside the band has no settling time."""
+    outside = np.nonzero(np.abs(np.asarray(vout) - final) > band * final)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(vout) - 1:
+        raise StudyError(f"VOUT ends {1e3 * (vout[-1] - final):.1f} mV from its final value")
+    return max(0.0, float(times[outside[-1]]) - edge)
+
+
+def crossings(times, wave, level):
+    """Times of the samples where `wave` first lies above and below `level` again."""
+    above = np.asarray(wave) > level
+    times = np.asarray(times)
+    return (list(times[1:][above[1:] & ~above[:-1]]),
+            list(times[1:][~above[1:] & above[:-1]]))
+
+
+def kick(times, gate, at, window=KICK_WINDOW):
+    """Highest rise of the gate within `window` after `at`, over its value at `at`."""
+    times, gate = np.asarray(times), np.asarray(gate)
+    inside = (times >= at) & (times <= at + window)
+    if not inside.any():
+        raise StudyError(f"no sample within {window * 1e6:g} us after {at * 1e6:.2f} us")
+    return float(gate[inside].max() - np.interp(at, times, gate))
+
+
+def span(times, vout, at, window=FLAT_WINDOW):
+    """VOUT's range over `window` before `at`."""
+    times, vout = np.asarray(times), np.asarray(vout)
+    inside = (times >= at - window) & (times <= at)
+    if not inside.any():
+        raise StudyError(f"no sample within {window * 1e6:g} us before {at * 1e6:.2f} us")
+    return float(vout[inside].max() - vout[inside].min())
+
+
+def step_figures(times, vout, gate, boost, vdd, final):
+    """Settling and the detector's assertions of one step, BOOST judged at half of VIN.
+
+    A late assertion is one after the boost has first dropped. A run that ends
+    outside the band gives how far from the final VOUT it ends in place of a
+    settling time."""
+    try:
+        found = {"settling_us": 1e6 * settling(times, vout, final)}
+    except StudyError:
+        found = {"end_mv": 1e3 * (vout[-1] - final)}
+    rises, falls = crossings(times, boost, vdd / 2)
+    found["assertions"] = len(rises)
+    if rises:
+        found["assert_us"] = 1e6 * (rises[0] - EDGE)
+        found["kick_mv"] = 1e3 * kick(times, gate, rises[0])
+    late = [time for time in rises if falls and time > falls[0]]
+    if late:
+        found["late_us"] = 1e6 * (late[0] - EDGE)
+        found["late_span_mv"] = 1e3 * max(span(times, vout, time) for time in late)
+        found["late_kick_mv"] = 1e3 * max(kick(times, gate, time) for time in late)
+    return found
+
+
+def step_file(path, vdd, final):
+    data = spicedeck.columns(path, WAVE, 100, True, StudyError)
+    return step_figures(*(np.array(data[name]) for name in WAVE), vdd, final)
+
+
+def step_value(row, key):
+    """A step's figure; a run that ended outside the band has settled past any limit."""
+    value = row.get(key)
+    if isinstance(value, (int, float)) and math.isfinite(value):
+        return value
+    if key == "settling_us" and isinstance(row.get("end_mv"), (int, float)):
+        return math.inf
+    raise StudyError(f"{row.get('corner', '?')}: the step has no {key}")
+
+
+def design_figure(rows):
+    """Corners where the idle step holds both rows with the boost and misses one without it."""
+    found = []
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        runs = {row.get("ready"): row for row in rows if row["corner"] == corner}
+        if set(runs) != {0, 1} or any(row.get("error") for row in runs.values()):
+            raise StudyError(f"{corner}: the idle step needs a run with the boost held off "
+                             f"and one with it enabled")
+        held = all(step_value(runs[1], key) <= limit for key, limit in IDLE_LIMITS.items())
+        missed = any(step_value(runs[0], key) > limit for key, limit in IDLE_LIMITS.items())
+        if held and missed:
+            found.append(corner)
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -180,8 +288,14 @@ def netlists(runs):
     with open(driver, "w") as stream:
         stream.write(ldo.gate_driver("ldo_fvf_ea_driver").spice())
         stream.write(ldo.pass_device("ldo_fvf_pass").spice())
+        stream.write(ldo.tails("ldo_fvf_tails").spice())
     found["driver"] = driver
     return found
+
+
+def step_params(case, ready):
+    before, after = STEPS[case]
+    return {"before": before, "after": after, "ready": ready}
 
 
 def jobs(table, paths, runs, schemes):
@@ -194,13 +308,24 @@ def jobs(table, paths, runs, schemes):
             found.append((scheme, "psrr", name, {"iload": "5m"}))
         for name in IDLE_CORNERS:
             found.append((scheme, "loop", name, {"iload": "0", "boost": 0}))
+        cases, where = (("idle", "locked"), list(table)) if scheme == "C" else (("locked",),
+                                                                               STEP_CORNERS)
+        for case in cases:
+            for name in where:
+                for ready in (0, 1):
+                    found.append((scheme, "step", name, step_params(case, ready)))
+    if "C" in schemes:
+        found.append(("C", "loop", "ff_hot", {"iload": "0", "boost": 1}))
         for name in STEP_CORNERS:
-            for ready in (0, 1):
-                found.append((scheme, "step", name, {"ready": ready}))
+            for case in ("heavy", "release"):
+                for ready in (0, 1):
+                    found.append(("C", "step", name, step_params(case, ready)))
+            found.append(("C", "fast", name, {"iload": "0"}))
     for name in DRIVER_CORNERS:
         for load, excess in DRIVER_LOADS.items():
-            found.append(("C", "driver", name, {"load": load, "excess": f"{excess:g}"}))
-    return found
+            for boost in (0, 1):
+                found.append(("C", "driver", name, {"load": load, "excess": f"{excess:g}",
+                                                     "boost": boost}))
     return found
 
 
@@ -265,12 +390,12 @@ def read(path):
     for row in rows:
         for key, value in row.items():
             try:
-                row[key] = float(value) if key not in ("scheme", "bench", "corner", "iload",
-                                                       "load", "error") and value else value
+                row[key] = float(value) if key not in TEXT and value else value
             except ValueError:
                 raise StudyError(f"{path}: {key} = '{value}' is not a number") from None
-        if row.get("boost") != "":
-            row["boost"] = int(row["boost"]) if row.get("boost") is not None else None
+        for key in ("boost", "ready"):
+            if isinstance(row.get(key), float):
+                row[key] = int(row[key])
     return rows
 
 
@@ -334,13 +459,12 @@ def report(rows):
     body = []
     for scheme in schemes:
         for name in STEP_CORNERS:
-            body.append([scheme, name,
-                         figure(rows, "undershoot_mv", 1, scheme=scheme, bench="step", corner=name,
-                                ready=0.0),
-                         figure(rows, "undershoot_mv", 1, scheme=scheme, bench="step", corner=name,
-                                ready=1.0)])
+            body.append([scheme, name] + [
+                figure(rows, "undershoot_mv", 1, scheme=scheme, bench="step", corner=name,
+                       before="100u", after="5m", ready=ready) for ready in (0, 1)])
     out.append("Undershoot in mV, 100 uA to 5 mA in 1 us\n\n" + table(
         ["Scheme", "Corner", "Boost held off", "Boost enabled"], body))
+    out.append(steps_report(rows, names))
     body = []
     for scheme in schemes:
         body.append([scheme,
@@ -352,15 +476,114 @@ def report(rows):
                             iload="0", boost=0)])
     out.append("Gate voltage in V\n\n" + table(
         ["Scheme", "ss_cold, 5 mA", "tt, no load", "ff_hot, no load"], body))
+    drivers = [row for row in rows if row["bench"] == "driver"]
+    if drivers:
+        out.append(driver_report(drivers))
+    body = [[boost] + [figure(rows, key, 3, scheme="C", bench="loop", corner="ff_hot", iload="0",
+                              boost=boost) for key in ("vout_err_pct", "gate_v")]
+            for boost in (0, 1)]
+    out.append("Scheme C at ff_hot without load\n\n" + table(
+        ["FAST", "VOUT error, %", "Gate, V"], body))
+    return "\n\n".join(out)
+
+
+def driver_report(rows):
+    out = []
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    for boost in (0, 1):
+        body = [[name] + [figure(rows, "pm_deg", 1, corner=name, load=load, boost=boost)
+                          for load in DRIVER_LOADS] for name in corners]
+        out.append(f"Gate driver's own margin in degrees, boost {('held off', 'on')[boost]}\n\n"
+                   + table(["Corner"] + list(DRIVER_LOADS), body))
     body = []
-    for name in DRIVER_CORNERS:
-        for load in DRIVER_LOADS:
-            body.append([name, load,
-                         figure(rows, "pm_deg", 1, bench="driver", corner=name, load=load),
-                         figure(rows, "ugf_khz", 1, bench="driver", corner=name, load=load),
-                         figure(rows, "gm_db", 1, bench="driver", corner=name, load=load)])
-    out.append("Gate driver's own loop into the pass device\n\n" + table(
-        ["Corner", "Load", "Margin, deg", "Crossover, kHz", "Gain margin, dB"], body))
+    for boost in (0, 1):
+        measured = [row for row in rows if row.get("boost") == boost and not row.get("error")]
+        low = worst(measured)
+        high = max(measured, key=lambda row: row["ugf_khz"])
+        body.append([boost, f"{low['pm_deg']:.1f}", f"{low['corner']} {low['load']}",
+                     sum(row["pm_deg"] < DRIVER_PM_MIN for row in measured), len(measured),
+                     f"{high['ugf_khz']:.0f}"])
+    out.append("Least driver margin\n\n" + table(
+        ["Boost", "Least, deg", "Where", f"Below {DRIVER_PM_MIN:g} deg", "Runs",
+         "Highest crossover, kHz"], body))
+    body = [[name] + [figure(rows, "tail_headroom_v", 3, corner=name, load="1u", boost=boost)
+                      for boost in (0, 1)] for name in corners]
+    out.append("Driver tail headroom at 1 uA, VIN less the pair's common source, V\n\n"
+               + table(["Corner", "Boost off", "Boost on"], body))
+    return "\n\n".join(out)
+
+
+def settled(rows, **match):
+    found = pick(rows, **match)
+    if len(found) != 1 or found[0].get("error"):
+        return figure(rows, "settling_us", 1, **match)
+    if isinstance(found[0].get("end_mv"), float):
+        return f"over {(250e-6 - EDGE) * 1e6:.0f}"
+    return figure(rows, "settling_us", 1, **match)
+
+
+def percent_less(rows, key, **match):
+    """How much less `key` is with the boost enabled than held off, in percent."""
+    off = pick(rows, ready=0, **match)
+    on = pick(rows, ready=1, **match)
+    if len(off) != 1 or len(on) != 1 or off[0].get("error") or on[0].get("error"):
+        return "-"
+    if not off[0][key]:
+        return "-"
+    return f"{100 * (1 - on[0][key] / off[0][key]):.0f}"
+
+
+def steps_report(rows, names):
+    out = []
+    steps = [row for row in rows if row["scheme"] == "C" and row["bench"] == "step"]
+    body = []
+    for name in names:
+        line = [name]
+        for case in ("idle", "locked"):
+            before, after = STEPS[case]
+            line += [figure(steps, "undershoot_mv", 1, corner=name, before=before, after=after,
+                            ready=ready) for ready in (0, 1)]
+            line += [settled(steps, corner=name, before=before, after=after, ready=ready)
+                     for ready in (0, 1)]
+        body.append(line)
+    out.append("Load steps of scheme C, boost held off and enabled\n\n" + table(
+        ["Corner", "Idle, mV, off", "on", "Idle, us, off", "on", "Locked, mV, off", "on",
+         "Locked, us, off", "on"], body))
+    body = [[name, percent_less(steps, "undershoot_mv", corner=name, before="1u", after="5m"),
+             percent_less(steps, "settling_us", corner=name, before="1u", after="5m")]
+            for name in names]
+    body.append(["paper, Table 3", f"{PAPER['undershoot_mv']:.0f}", f"{PAPER['settling_us']:.0f}"])
+    out.append("Idle step, less with the boost, percent\n\n" + table(
+        ["Corner", "Undershoot", "Settling"], body))
+    body = []
+    for name in STEP_CORNERS:
+        body.append([name] + [figure(steps, "undershoot_mv", 1, corner=name, before="1u",
+                                     after="10m", ready=ready) for ready in (0, 1)]
+                    + [settled(steps, corner=name, before="1u", after="10m", ready=ready)
+                       for ready in (0, 1)])
+    body.append(["paper, Table 3"] + [f"{value:g}" for value in PAPER_STEP])
+    out.append("Step from 1 uA to 10 mA, the paper's condition\n\n" + table(
+        ["Corner", "Undershoot, mV, off", "on", "Settling, us, off", "on"], body))
+    idle = [row for row in steps if row["before"] == "1u" and row["after"] == "5m"]
+    out.append("Idle row held with the boost and missed without it at: "
+               + (", ".join(design_figure(idle)) or "no corner"))
+    body = []
+    for row in steps:
+        if row.get("ready") != 1 or row.get("error"):
+            continue
+        case = next(name for name, ends in STEPS.items() if ends == (row["before"], row["after"]))
+        body.append([case, row["corner"], f"{row['assertions']:.0f}"]
+                    + [f"{row[key]:.1f}" if isinstance(row.get(key), float) else "-"
+                       for key in ("assert_us", "kick_mv", "late_us", "late_span_mv",
+                                   "late_kick_mv")])
+    out.append("Boost assertions, scheme C\n\n" + table(
+        ["Step", "Corner", "Count", "First, us", "Kick, mV", "Late, us", "VOUT span, mV",
+         "Late kick, mV"], body))
+    body = [[name] + [figure(rows, key, 1, bench="fast", corner=name)
+                      for key in ("kick_mv", "dip_mv", "vout_rise_mv")]
+            for name in STEP_CORNERS]
+    out.append("FAST forced for 30 us without load\n\n" + table(
+        ["Corner", "Gate kick, mV", "Gate dip, mV", "VOUT rise, mV"], body))
     return "\n\n".join(out)
 
 

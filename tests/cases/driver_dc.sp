@@ -11,9 +11,10 @@ xtp    vtp vtp vin vin sky130_fd_pr__pfet_01v8 w=1 l=1
 xsns   isns isns vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 
 * ------------------------------------------------------------------ driver
+* The boost mirror's gates sit at VIN, as while the boost is off
 vamp   amp 0 0.6
 cgate  gate vss 4p
-xdut   amp gate vtp isns vin vss ldo_fvf_ea_driver
+xdut   amp gate vtp isns vin vin vin vss ldo_fvf_ea_driver
 
 .control
 dc vamp 0.2 1.2 0.05
