@@ -62,6 +62,16 @@ def bench_deck(bench, dut, corner="tt", vdd=1.8, temp=27, models=True):
     return "\n".join(head) + "\n" + body
 
 
+def transient_standin(folder, expression):
+    """A stand-in whose VOUT follows `expression` of time and v(vin)."""
+    with open(os.path.join(ROOT, "tests", "cases", "transient_standin.spice")) as stream:
+        text = stream.read().replace("{wave}", expression)
+    path = os.path.join(folder, "standin.spice")
+    with open(path, "w") as stream:
+        stream.write(text)
+    return path
+
+
 def run_ngspice(deck_text, folder):
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")

@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from conftest import ROOT, bench_deck, figures, run_ngspice
+from conftest import ROOT, bench_deck, figures, run_ngspice, transient_standin
 
 CASES = os.path.join(ROOT, "tests", "cases")
 EDGE = 10e-6                 # s, start of the load step in benches/loadstep_idle.sp
@@ -19,13 +19,6 @@ def idle(folder, dut):
     result = run_ngspice(bench_deck("loadstep_idle.sp", dut, models=False), str(folder))
     return figures(result.stdout), result
 
-
-def wave(folder, expression):
-    with open(os.path.join(CASES, "transient_standin.spice")) as stream:
-        text = stream.read().replace("{wave}", expression)
-    path = folder / "standin.spice"
-    path.write_text(text)
-    return str(path)
 
 
 def late(folder, delay):
@@ -49,14 +42,14 @@ def test_undershoot_is_the_step_times_the_response_over_cout(tmp_path, delay):
 
 
 def test_undershoot_just_past_100_mv(tmp_path):
-    found, _ = idle(tmp_path, wave(tmp_path, "1.2 - (time > 10u ? 0.101 * max(0, 1 - (time - 10u) / 5u) : 0)"))
+    found, _ = idle(tmp_path, transient_standin(tmp_path, "1.2 - (time > 10u ? 0.101 * max(0, 1 - (time - 10u) / 5u) : 0)"))
     assert 100 < found["undershoot_mv"] < 101.5
 
 
 # a linear recovery from 80 mV over 92.73 us enters the 36 mV band 51 us after the edge
 def test_settling_just_past_50_us(tmp_path):
     dip = "(time > 10u ? 0.08 * max(0, 1 - (time - 10u) / 92.73u) : 0)"
-    found, _ = idle(tmp_path, wave(tmp_path, f"1.2 - {dip}"))
+    found, _ = idle(tmp_path, transient_standin(tmp_path, f"1.2 - {dip}"))
     assert 50 < found["settling_us"] < 52
 
 
@@ -66,7 +59,7 @@ def test_settling_just_past_50_us(tmp_path):
 
 
 def test_vout_ending_outside_the_band_fails(tmp_path):
-    found, result = idle(tmp_path, wave(tmp_path, "1.2 - (time > 10u ? 0.037 : 0)"))
+    found, result = idle(tmp_path, transient_standin(tmp_path, "1.2 - (time > 10u ? 0.037 : 0)"))
     assert not NAMES & set(found)
     assert "outside the 3% band" in result.stdout
 

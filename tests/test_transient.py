@@ -9,20 +9,12 @@ import numpy as np
 import pytest
 
 from adaptivetiles.blocks.ldo_fvf import ldo
-from conftest import ROOT, bench_deck, figures, run_ngspice
+from conftest import ROOT, bench_deck, figures, run_ngspice, transient_standin
 
 CASES = os.path.join(ROOT, "tests", "cases")
 EDGE = 10e-6                 # s, start of the load step in benches/loadstep.sp
 STOP = 71e-6                 # s, end of its run
 
-
-def wave(folder, expression):
-    """A stand-in whose VOUT follows `expression` of time and v(vin)."""
-    with open(os.path.join(CASES, "transient_standin.spice")) as stream:
-        text = stream.read().replace("{wave}", expression)
-    path = folder / "standin.spice"
-    path.write_text(text)
-    return str(path)
 
 
 def bench(folder, name, dut, vdd=1.8):
@@ -39,7 +31,7 @@ def bench(folder, name, dut, vdd=1.8):
 # the step, past the run's end at 61 us
 def test_settling_of_a_slow_recovery_is_long(tmp_path):
     found, _ = bench(tmp_path, "loadstep.sp",
-                     wave(tmp_path, "1.2 - (time > 10u ? 0.08 * exp(-(time - 10u) / 100u) : 0)"))
+                     transient_standin(tmp_path, "1.2 - (time > 10u ? 0.08 * exp(-(time - 10u) / 100u) : 0)"))
     assert found["settling_us"] > 50
     assert found["undershoot_mv"] == pytest.approx(80, abs=0.5)
 
@@ -47,22 +39,22 @@ def test_settling_of_a_slow_recovery_is_long(tmp_path):
 # a linear recovery from 80 mV over 36.36 us enters the band 20 us after the edge
 def test_settling_of_20_us(tmp_path):
     dip = "(time > 10u ? 0.08 * max(0, 1 - (time - 10u) / 36.36u) : 0)"
-    found, _ = bench(tmp_path, "loadstep.sp", wave(tmp_path, f"1.2 - {dip}"))
+    found, _ = bench(tmp_path, "loadstep.sp", transient_standin(tmp_path, f"1.2 - {dip}"))
     assert found["settling_us"] == pytest.approx(20, abs=1)
 
 
 def test_settling_outside_at_the_end_reports_the_run(tmp_path):
-    found, _ = bench(tmp_path, "loadstep.sp", wave(tmp_path, "1.2 - (time > 10u ? 0.05 : 0)"))
+    found, _ = bench(tmp_path, "loadstep.sp", transient_standin(tmp_path, "1.2 - (time > 10u ? 0.05 : 0)"))
     assert found["settling_us"] == pytest.approx((STOP - EDGE) * 1e6, abs=0.5)
 
 
 # just past each limit: 101 mV of undershoot, and the band entered at 51 us
 def test_loadstep_just_past_its_limits(tmp_path):
     dip = "(time > 10u ? 0.101 * max(0, 1 - (time - 10u) / 5u) : 0)"
-    found, _ = bench(tmp_path, "loadstep.sp", wave(tmp_path, f"1.2 - {dip}"))
+    found, _ = bench(tmp_path, "loadstep.sp", transient_standin(tmp_path, f"1.2 - {dip}"))
     assert found["undershoot_mv"] > 100
     dip = "(time > 10u ? 0.08 * max(0, 1 - (time - 10u) / 92.73u) : 0)"
-    found, _ = bench(tmp_path, "loadstep.sp", wave(tmp_path, f"1.2 - {dip}"))
+    found, _ = bench(tmp_path, "loadstep.sp", transient_standin(tmp_path, f"1.2 - {dip}"))
     assert 50 < found["settling_us"] < 52
 
 
@@ -94,7 +86,7 @@ def test_transient_bench_without_a_good_cell_gives_no_figure(tmp_path, name, tex
 @pytest.mark.parametrize("vdd", [1.6, 1.95])
 @pytest.mark.parametrize("slope", [0.1046, -0.1046])
 def test_line_deviation_just_past_the_limit_in_both_senses(tmp_path, slope, vdd):
-    found, _ = bench(tmp_path, "linestep.sp", wave(tmp_path, f"1.2 + {slope} * (v(vin) - 1.6)"),
+    found, _ = bench(tmp_path, "linestep.sp", transient_standin(tmp_path, f"1.2 + {slope} * (v(vin) - 1.6)"),
                      vdd=vdd)
     assert found["deviation_pct"] == pytest.approx(3.05, abs=0.01)
 
@@ -104,7 +96,7 @@ def test_line_deviation_just_past_the_limit_in_both_senses(tmp_path, slope, vdd)
 def test_line_deviation_takes_the_larger_side(tmp_path, up, down):
     expression = (f"1.2 + ((time > 20u) && (time < 30u) ? {up} : 0)"
                   f" - ((time > 70u) && (time < 80u) ? {down} : 0)")
-    found, _ = bench(tmp_path, "linestep.sp", wave(tmp_path, expression))
+    found, _ = bench(tmp_path, "linestep.sp", transient_standin(tmp_path, expression))
     assert found["deviation_pct"] == pytest.approx(2.0, abs=0.01)
 
 
@@ -124,7 +116,7 @@ def last_outside(times, values, low=1.164, high=1.236):
 # A ringing rise leaves the band for the last time near 340 us, well after it
 # first enters it, so a swapped edge reads far short.
 def test_startup_of_a_ringing_rise(tmp_path):
-    found, _ = bench(tmp_path, "startup.sp", wave(tmp_path, RING))
+    found, _ = bench(tmp_path, "startup.sp", transient_standin(tmp_path, RING))
     times = np.linspace(0, 2.05e-3, 2_050_001)
     values = 1.2 * (1 - np.exp(-times / 100e-6) * np.cos(6.2832e4 * times))
     assert found["startup_us"] == pytest.approx(last_outside(times, values) * 1e6, abs=2)
@@ -133,10 +125,10 @@ def test_startup_of_a_ringing_rise(tmp_path):
 
 
 def test_startup_just_past_its_limits(tmp_path):
-    found, _ = bench(tmp_path, "startup.sp", wave(tmp_path, "1.2 * (1 - exp(-time / 573.5u))"))
+    found, _ = bench(tmp_path, "startup.sp", transient_standin(tmp_path, "1.2 * (1 - exp(-time / 573.5u))"))
     assert 2000 < found["startup_us"] < 2020
     found, _ = bench(tmp_path, "startup.sp",
-                     wave(tmp_path, "1.2 * (1 + ((time > 500u) && (time < 600u) ? 0.051 : 0))"))
+                     transient_standin(tmp_path, "1.2 * (1 + ((time > 500u) && (time < 600u) ? 0.051 : 0))"))
     assert found["overshoot_pct"] == pytest.approx(5.1, abs=0.01)
 
 

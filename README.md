@@ -78,7 +78,9 @@ plate, one capacitor in each unit row and every capacitor on one centroid.
 `tile res` draws a tapped string of poly resistor segments, with an interleaved
 section pattern for a divider.
 `netlist` prints the reference subcircuit of a plan, and `gds PLAN -o FILE`
-draws a plan again.
+draws a plan again. The netlist writes every finger as its own instance,
+except that a device of 100 fingers or more is one instance with the kit's
+multiplier (`m` and `mult`), which keeps its mismatch that of its fingers.
 
 Bad input gets one line on standard error and exit status 2, and no file is
 written or changed. Every size is checked before anything is drawn, and every
