@@ -12,12 +12,14 @@ by reviewers who had no part in the plan and read only the request, the locked
 limits and the plan. Every finding is a case
 that fails, worked through with concrete numbers, and the plan was changed for
 every finding except the part of R10 that was rejected. Build steps are those
-of the build order in *adaptivetiles architecture*, section 6. Steps 1 to 5
-exist today, and step 6 in part: the tile library of ``signoff/tiles.toml``
+of the build order in *adaptivetiles architecture*, section 6. Steps 1 to 6,
+with 6a and 6b, exist today: the tile library of ``signoff/tiles.toml``
 (mirrors, pairs, arrays, rings, MIM arrays and resistor strings), the gm/ID
-tables and the sizing report, the ``fvf`` and ``detector`` sub-blocks of
-``signoff/ldo_parts.toml`` with their studies, and ``ldo_fvf`` as a schematic
-in ``signoff/ldo_fvf.toml`` with its ``iq`` and ``dcreg`` testbenches. A
+tables and the sizing report, every sub-block of ``ldo_fvf`` in
+``signoff/ldo_parts.toml`` with the studies, and ``ldo_fvf`` as a schematic
+in ``signoff/ldo_fvf.toml`` with scheme D, the boost path into the gate
+driver and every testbench but the aggressor's. The layout of the block
+(step 7) does not exist yet. A
 finding that nothing covers yet names the step and the ``signoff/pending``
 row that will cover it.
 
@@ -65,7 +67,7 @@ in the following table.
      - medium
      - At 100 kHz the 1 uF load is 1.59 Ohm, so 40 dB of PSRR allows 6.3 mS from VIN to VOUT. With the pass gate following only half of VIN and a pass gm of 40 to 60 mS, the loop needs abs(1+T) of 3 to 5 at 100 kHz. The margins above leave PSRR within 3 dB of the limit or below it.
      - The amplifier output is referred to VIN at 100 kHz (cascoded NMOS sink or Cc to VIN), and the loop study records PSRR at ``ss_cold``, ``ss_hot`` and ``sf`` before layout.
-     - Run, and failing. ``benches/psrr.sp`` gives 35.5 to 36.4 dB at 100 kHz and 5 mA at the seven corners with scheme C, and schemes A and B give less (``studies/loop`` section 4, ``ldo_fvf:spec:psrr_100k/schematic``). Four further attempts are recorded there.
+     - Run, and met on the schematic with scheme D. Scheme C gave 35.5 to 36.4 dB at 100 kHz and 5 mA at the seven corners, and four attempts on it did not reach 40 dB (``studies/loop`` section 4). Scheme D, whose OTA output is referred to VIN, gives 43.6 dB at ``ss_cold`` at worst after three recorded attempts (section 9). ``tests/test_scheme_d.py`` compares ``benches/psrr.sp`` with a sine transient at ``tt`` within 1 dB.
    * - R7
      - medium
      - At ``ff_hot`` with no load the pass may carry only the 340 nA of the divider. With L 0.35 um and an amplifier output that stops 0.15 V below VIN, the pass conducts 0.75 to 2.2 uA. The amplifier output device leaves saturation and VOUT drifts up where ``vout_err_hi`` is judged.
@@ -151,7 +153,7 @@ listed in the following table with what covers each today.
      - high
      - With T of 2.3 at 100 kHz and the gate following half of VIN, PSRR at 100 kHz and 5 mA is 37.5 dB against 40 dB.
      - abs(T) of at least 5 at 100 kHz, or a driver whose gain from VIN to the gate is at least 0.95.
-     - Run, and failing. With scheme C, abs(T) at 100 kHz is 1.1 to 5.1 dB (against 14 dB) and the gate follows VIN with a gain of 0.74 to 0.89 (against 0.95), so PSRR at 100 kHz is 35.5 dB at ``ss_cold`` (``studies/loop`` section 4, ``ldo_fvf:spec:psrr_100k/schematic``).
+     - Met on the schematic with scheme D. PSRR at 100 kHz and 5 mA is 43.6 dB at ``ss_cold`` at worst, with T(100 kHz) of 6.7 dB at ``ss_cold`` and 4.3 dB at ``sf`` and the gate following VIN with a gain of 1.00 to 1.01 (``studies/loop/README.rst`` section 9). The row waits for the layout (``ldo_fvf:spec:psrr_100k``).
    * - C4
      - high
      - Boost current in one driver branch pulls the gate to VSS with FAST high, and at power-up node C starts at 0 V, so the comparator holds the boost on while VOUT rises.
@@ -195,7 +197,7 @@ They are listed in the following table with what covers each today.
      - high
      - An ``nfet_01v8_lvt`` pair at 0.6 V leaves its tail a VDS of 0.6 V less the pair's VGS, 0.07 V at 3.4 uA of adaptive tail and 0.02 to 0.05 V with the boost at ``ss_cold``, against 80 mV.
      - Scheme D is a ``pfet_01v8_lvt`` pair folded into an output stage with a ``pfet_01v8`` mirror load from VIN. An nfet pair is tried only with a tail that carries neither adaptive nor boost current.
-     - Nothing yet. Scheme D comes with build step 6b (``ldo_fvf:spec:psrr_100k/schematic``).
+     - Built and run. Scheme D (``ea_folded`` in ``adaptivetiles/blocks/ldo_fvf/ldo.py``, the block's default) is a ``pfet_01v8_lvt`` pair with its n-well on its common source, folded into ``nfet_01v8`` sinks and cascodes with a ``pfet_01v8`` mirror from VIN, and its sinks copy a replica of the whole tail. Every tail, sink and cascode keeps at least 90 mV at ``ss_cold`` and ``sf`` with 5 mA and the boost on (``studies/loop/README.rst`` section 9.4), and the headroom check of ``tests/test_scheme_d.py`` fails a tail just below 4 VT. No nfet pair was tried.
    * - D4
      - high
      - The CI estimate of 54.5 minutes on two cores counts two fault copies and leaves out the block's DRC, LVS and extraction, the idle-step testbench and three more fault entries, about 80 to 86 minutes in all.

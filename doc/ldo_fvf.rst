@@ -11,10 +11,13 @@ ldo_fvf: low-quiescent LDO, schematic
 
 ``ldo_fvf`` regulates VOUT to 1.2 V from VIN of 1.6 to 1.95 V against a
 0.6 V reference, for loads of 0 to 5 mA on 1 uF with 15 mOhm of ESR. A
-current-mirror OTA on a fixed 60 nA tail drives the gate of a ``pfet_01v8``
-pass device through a unity-gain gate driver. A sense copy of the pass device
-adds tail current to the OTA and bias to the driver above about 15 uA of
-load. This is scheme C of the loop study (``studies/loop/README.rst``). The
+folded-cascode OTA on a fixed 60 nA tail drives the gate of a ``pfet_01v8``
+pass device through a unity-gain gate driver. Its output stage is loaded by
+a ``pfet_01v8`` mirror from VIN, so that the OTA output and the gate follow
+VIN, and its input pair's n-well sits on the pair's common source. A sense
+copy of the pass device (1/2000 of it) adds tail current to the OTA and bias
+to the driver above about 20 uA of load. This is scheme D of the loop study
+(``studies/loop/README.rst``, section 9). The
 FVF filter sees the slope of SENSE through Ccap, and its detector switches a
 boost mirror on while VOUT falls. The mirror adds about 15 uA to the OTA's
 tail, 1 uA to the gate driver's tail and 2 uA of pull-up at the gate, which
@@ -53,23 +56,23 @@ each are listed in the following table.
      - beta multiplier of 10 nA at ``tt`` on a 7.0 MOhm ``res_high_po`` string, start-up kick, READY after about 0.6 to 0.9 ms; outputs VBP (1 nA a W 1 L 4 pfet finger), VTP (10 nA a W 1 L 1 finger) and VBN
      - ``studies/bias/README.rst``
    * - ea
-     - ``pfet_01v8_lvt`` pair of four W 8 L 1 units each on ABBA/BAAB, ``nfet_01v8`` loads and ``pfet_01v8`` mirror of four W 16 L 0.5 fingers each, and the gate driver
-     - pair offset (``doc/eapair.rst``); the loads' length sets the OTA gain near 100 for the phase margin, and their area holds their mismatch (``studies/loop/README.rst`` section 2)
+     - ``pfet_01v8_lvt`` pair of four W 8 L 1 units each on ABBA/BAAB with its n-well on the common source, ``nfet_01v8`` sinks and cascodes of four W 16 L 0.5 fingers each, a ``pfet_01v8`` mirror of two W 8 L 0.25 fingers each from VIN, a sink diode fed by a replica of the tail (four VTP fingers, twice the sense excess and 100 boost fingers), the cascode gate 20 nA times 100 ``res_high_po`` segments above it, and the gate driver
+     - pair offset (``doc/eapair.rst``); scheme D, attempt 3 of the loop study (section 9), which holds every tail, sink and cascode at 4 VT or more at ``ss_cold`` and ``sf`` with 5 mA and the boost on
    * - gate driver (in ea)
-     - ``pfet_01v8_lvt`` pair of two W 2 L 1 fingers each, ``nfet_01v8`` mirror W 2 L 2, four W 2 L 0.5 nfet pull-down fingers, a pfet pull-up of five VTP fingers (50 nA) and 1/3 of the sense current above the threshold, a tail of two VTP fingers (20 nA) and 1/6 of that current, Cm of 38 MIM units (about 2 pF) from Y to the gate; while the boost is on, 100 ``pfet_01v8`` fingers of W 0.42 L 4 on BG add about 1 uA to the tail and 200 more on BGD about 2 uA of pull-up
+     - ``pfet_01v8_lvt`` pair of two W 2 L 1 fingers each, ``nfet_01v8`` mirror W 2 L 2, four W 2 L 0.5 nfet pull-down fingers, a pfet pull-up of five VTP fingers (50 nA) and 2/3 of the sense current above the threshold, a tail of two VTP fingers (20 nA) and 1/3 of that current, Cm of 38 MIM units (about 2 pF) from Y to the gate; while the boost is on, 100 ``pfet_01v8`` fingers of W 0.42 L 4 on BG add about 1 uA to the tail and 200 more on BGD about 2 uA of pull-up
      - architecture, sections 4.4 (scheme C) and 4.5 (boost shares, ``studies/loop/README.rst`` section 6); ``tests/test_ldo.py`` holds it within 1.4 mV of its input from 0.2 to 1.2 V and within 53 mV of either rail at five corners
    * - tails
      - fixed tail of six VTP fingers (60 nA), a load tail of twice the sense current above a 10 nA threshold, and the boost mirror: a switched reference of ten W 1 L 0.5 fingers on BG (1.5 uA at ``tt``), 100 such fingers into the OTA tail, and BGD, which follows BG through ten ``res_high_po`` segments
      - scheme C and section 6 of the loop study
    * - pass
-     - 150 fingers of W 5 L 0.5 (750 um) and a W 0.5 sense finger
-     - ``doc/ldo_sizing.rst`` (523 um at ``ss_cold``) with margin for the amplifier's swing
+     - 200 fingers of W 5 L 0.5 (1,000 um) and a W 0.5 sense finger
+     - ``doc/ldo_sizing.rst`` (523 um at ``ss_cold``); the width lowers the gate's VSG at 5 mA for the fold's headroom and PSRR (loop study, section 9.3)
    * - divider
      - 80 ``res_high_po`` segments of 0.35 by 49.3 um, tapped at 40, ABBA, with a trim segment of 32.3 um above them
      - 4 MOhm, ``doc/res_divider.rst``; the trim raises VOUT by 0.82%, which centres the error between no load and 5 mA
    * - comp
-     - 1 MOhm of ``res_high_po`` and 38 MIM units (about 2 pF) across the upper divider half
-     - scheme C of the loop study
+     - 0.4 MOhm of ``res_high_po`` (8 segments) and 38 MIM units (about 2 pF) across the upper divider half
+     - scheme D of the loop study
    * - fvf
      - MN1 W 4 L 1, MN2 W 1 L 1, MP1 two W 1 L 4 fingers, Ccap of 94 units (5 pF)
      - ``studies/fvf/README.rst``, ``doc/ldo_sizing.rst`` section 6
@@ -91,25 +94,26 @@ and extraction in ``signoff/ldo_parts.toml``.
 The current that each sub-block draws from VIN at zero load is listed in the
 following table. It comes from ``ldo.branch_deck`` (each sub-block fed
 through its own 0 V source, run by ``tests/test_ldo.py``), at 1.8 V and
-27 C, where VOUT sits at 1.2108 V.
+27 C, where VOUT sits at 1.2071 V.
 
 ==========  ==========
 Sub-block   Current, nA
 ==========  ==========
 bias        32.1
-ea          155.3
-tails       76.6
-pass        302.9
+ea          196.6
+tails       76.9
+pass        301.5
 fvf         2.0
 detector    20.8
-total       589.8
+total       629.9
 ==========  ==========
 
 The pass device carries the 300 nA of the divider, which is the largest
 branch. The ``tails`` current is the 60 nA tail and the 10 nA threshold
 source, and the load tail is off at zero load. The ``ea`` current is the
-OTA's output mirror and the driver's 20 nA tail and 50 nA pull-up. The boost
-mirror is off at rest, and its gates sit at VIN.
+OTA's sink replica (40 nA) and cascode bias (20 nA), its output branches, and
+the driver's 20 nA tail and 50 nA pull-up. The boost mirror is off at rest,
+and its gates sit at VIN.
 
 4. Results on the schematic
 ===========================
@@ -123,21 +127,28 @@ signoff/ldo_fvf.toml`` on the reference netlist, and the DC error from
 =======  ========  ====================  ====================
 Corner   iq, uA    highest error, %      lowest error, %
 =======  ========  ====================  ====================
-tt       0.590     +0.907                -0.650
-ss_cold  0.471     +0.869                -0.529
-ss_hot   0.556     +0.934                -0.740
-ff_cold  0.625     +0.881                -0.494
-ff_hot   0.730     +0.952                -0.768
-sf       0.572     +0.901                -0.727
-fs       0.605     +0.915                -0.611
+tt       0.630     +0.603                -0.847
+ss_cold  0.498     +0.689                -0.280
+ss_hot   0.602     +0.690                -0.869
+ff_cold  0.655     +0.499                -0.722
+ff_hot   0.785     +0.442                -1.759
+sf       0.614     +0.652                -0.848
+fs       0.642     +0.551                -0.887
 =======  ========  ====================  ====================
 
 Every corner holds ``iq`` below the specification's 1.5 uA with at least
-2.0 times margin. The DC error stays within 0.96% without mismatch. The OTA
-gain of about 100 that the phase margin needs leaves the error 1.5% lower at
-5 mA than at no load, and the divider's trim centres that range. With 30
-mismatch samples at ``tt``, ``signoff run`` gives 2.53% for ``vout_err_hi``
-and -2.84% for ``vout_err_lo`` at 3 sigma, against 3% (run S). Before the trim,
+1.9 times margin (run P). The DC error stays within 1.76% without mismatch,
+lowest at ``ff_hot``. The divider's trim was set for scheme C and
+was not moved. With 30 mismatch samples at ``tt``, ``signoff run``
+gives 1.90% for ``vout_err_hi`` and -2.45% for ``vout_err_lo`` at 3 sigma,
+against 3% (run P). The loop study (section 9.5) gives the estimate of the
+folded OTA's offset from the kit's coefficients, which was 1.7 times the
+measured spread.
+
+With scheme C the DC error stayed within 0.96% without mismatch, and the
+OTA gain of about 100 that the phase margin needed left the error 1.5% lower
+at 5 mA than at no load, which the divider's trim centres. With 30 mismatch
+samples at ``tt`` it gave 2.53% and -2.84% at 3 sigma (run S). Before the trim,
 with the same loads and tail, they were 1.61% and -3.56%. With the earlier
 OTA loads of W 8 L 1 um, whose gain of about 700 failed the margin, they were
 2.24% and -2.78%. Before the boost fed the gate driver they were 2.43% and
@@ -148,22 +159,27 @@ added fingers and fingers merged into one instance (section 6) change the
 draws.
 
 Two own rows of ``signoff/ldo_fvf.toml`` run 30 mismatch samples at each of
-the seven corners. ``iq_sampled`` holds every sample below 1.5 uA (0.43 to
-0.82 uA), and ``rest_margin`` holds the detector's rest margin inside the
-block above 0 at 3 sigma (0.64 at ``ss_cold`` at worst), both from the
-same ``signoff run`` (run S, highest sample 0.835 uA at ``ff_hot``). They are stretch rows, printed but not gating, because
+the seven corners. ``iq_sampled`` holds every sample below 1.5 uA (0.45 to
+0.88 uA, highest at ``ff_hot``), and ``rest_margin`` holds the detector's rest
+margin inside the block above 0 at 3 sigma (0.50 at ``ss_cold`` at worst),
+both from the same ``signoff run`` (run P). They are stretch rows, printed but not gating, because
 an own row fails while the block has no layout. Both read one run of ``benches/block_rest.sp`` a
 sample, which takes the quiescent current and then holds the comparator node
 for the rest margin. One sample takes 4.9 s on one core (section 6).
 
 The loop and PSRR benches run on the schematic at every corner in the same
-``signoff run``. The phase margin is at least 49.4 deg with the boost held
-off (``ss_cold``, 1 mA) and 77.2 deg with it forced on (``fs``, 5 mA), over
-loads of 1 uA to 5 mA. PSRR at 100 kHz and 5 mA is 35.5 to 36.4 dB against the 40 dB row, and
-36.6 to 41.1 dB at 1 MHz against the 50 dB stretch row. The loop study
-(``studies/loop/README.rst``) gives the margins at every load, the choice of
-scheme C and the attempts at the PSRR row. The transient rows follow in
-section 5.
+``signoff run`` (run P). The phase margin is at least 46.5 deg with the boost
+held off (``ff_cold``, 100 uA) and 71.1 deg with it forced on (``ss_hot``,
+5 mA), over loads of 1 uA to 5 mA. The row runs without mismatch. With 30
+mismatch samples at ``ff_cold`` and 100 uA the margin falls below 40 deg in
+3 of 29 samples (21.5 deg least), and in one more sample the loop feeds back
+positively at DC (loop study, section 9.6). PSRR at 100 kHz and 5 mA is 43.6 dB at
+``ss_cold`` and 44.5 to 55.2 dB at the other corners, against the 40 dB row,
+and 53.4 to 55.0 dB at 1 MHz against the 50 dB stretch row. Scheme C gave
+35.5 to 36.4 dB at 100 kHz (run S). The loop study
+(``studies/loop/README.rst``) gives the margins at every load, the coupling
+paths from VIN and the attempts that led to scheme D. The transient rows
+follow in section 5.
 
 The simulator runs the kit's models in HSPICE compatibility mode under
 ``signoff``. One early mismatch sample settled at a second operating point
@@ -175,7 +191,8 @@ now holds it at VIN.
 =====================================
 
 The transient rows at every corner are listed in the following table, from
-the same ``signoff run signoff/ldo_fvf.toml`` on the reference netlist.
+the same ``signoff run signoff/ldo_fvf.toml`` on the reference netlist
+(run P).
 ``benches/loadstep.sp`` steps the load from 100 uA to 5 mA in 1 us at 10 us
 and runs 60 us past the edge. Its settling time is the last time VOUT is
 outside 3% of the VOUT of a separate 5 mA operating point, counted from the
@@ -190,18 +207,20 @@ at 5 mA, starting from the end nearer the corner's supply.
 Corner   Undershoot,  Settling,    From idle,   From idle,   Start-up, us  Overshoot, %  Line, %
          mV           us           mV           us
 =======  ===========  ===========  ===========  ===========  ============  ============  ==========
-tt       22.8         0            38.5         0            126.5         0.80          0.38
-ss_cold  23.7         0            39.5         0            173.5         0.74          0.32
-ss_hot   34.1         0            47.3         0            150.5         0.79          0.25
-ff_cold  13.4         0            31.9         0            113.4         0.79          0.48
-ff_hot   20.7         0            38.0         0            111.0         0.84          0.43
-sf       28.9         0            39.6         0            163.5         0.77          0.32
-fs       18.5         0            38.5         0            113.6         0.82          0.39
+tt       16.3         0            38.6         0            117.4         0.40          0.15
+ss_cold  15.6         0            39.6         0            153.5         0.56          0.14
+ss_hot   24.9         0            47.0         0            136.5         0.42          0.14
+ff_cold  10.1         0            32.5         0            107.9         0.33          0.10
+ff_hot   16.7         0            38.6         0            106.1         0.03          0.13
+sf       20.8         0            39.6         0            145.5         0.43          0.14
+fs       13.5         0            38.6         0            107.7         0.36          0.12
 =======  ===========  ===========  ===========  ===========  ============  ============  ==========
 
 VOUT never leaves the 3% band after either load step, so both settling times
-are 0 at every corner. The locked step does not depend on the boost
-(``studies/loop/README.rst`` section 5). The step from idle does: with READY
+are 0 at every corner. The figures that follow in this section were
+measured on scheme C and were not run again on scheme D. The locked step does
+not depend on the boost (``studies/loop/README.rst`` section 5). The step
+from idle does: with READY
 held low it undershoots 88 to 164 mV and settles in 20 to 49 us, and it
 misses the 100 mV row at five corners (section 6.5 of the loop study, whose
 figures with the boost enabled equal those of the table within 0.01 mV). At
@@ -221,7 +240,12 @@ reference diode      ``pfet_01v8`` W 1 L 0.5   10       1.51     0.91      2.13
 OTA tail             ``pfet_01v8`` W 1 L 0.5   100      14.6     8.3       21.4
 driver tail share    ``pfet_01v8`` W 0.42 L 4  100      0.98     1.04      0.94
 gate pull-up         ``pfet_01v8`` W 0.42 L 4  200      1.99     2.16      1.91
+OTA sink replica     ``pfet_01v8`` W 1 L 0.5   100      -        -         -
 ===================  ========================  =======  =======  ========  ========
+
+The sink replica of scheme D's OTA copies the OTA tail's boost output into
+the sink diode. Its current was not measured, and the other currents of the
+table are of scheme C.
 
 The tail share slews the driver's Miller capacitor at 0.47 to 0.52 V/us, so
 the gate reaches its 5 mA point 1.0 to 1.4 us after the boost asserts, while
@@ -255,10 +279,12 @@ writes a device of 100 fingers or more as one instance with the kit's
 multiplier (``m`` and ``mult`` together, ``adaptivetiles/netlist.py``), which
 covers the pass device and the three boost outputs. LVS multiplies by ``m``,
 and the kit scales a device's mismatch by 1/sqrt(l w mult), so the instance
-draws the spread of all its fingers together. The netlist then holds 275
-transistor instances. The worst figure of every row without mismatch is
-the same to three digits in run S as in the same run with one instance a
-finger.
+draws the spread of all its fingers together. The netlist of scheme C then
+holds 275 transistor instances, and that of scheme D 295. The worst figure
+of every row without mismatch is the same to three digits in run S as in
+the same run with one instance a finger. The figures of this section were
+measured on scheme C. Run P, on scheme D, took 464 s for the ``spec`` group
+on four cores.
 
 The run time of one simulation of each bench is listed in the following
 table. The first column is the netlist before the boost path (414 instances),
@@ -289,17 +315,20 @@ The ``spec`` group of the whole sign-off took 241 s on this machine's eight
 cores (run S), against 1,358 s on four cores with one instance a finger. The
 ``detector`` bench's 210 mismatch samples are half of the simulation time.
 A clean clone of the project ran ``.ci/run`` pinned to two cores of this
-machine (``taskset -c 0,1``, run C) in CI_TWO_CORES. The extracted sign-off,
-with the block's DRC, LVS and extraction and the fault entries, is not
-measured yet (``misses:ci_budget_extracted``).
+machine (``taskset -c 0,1``, run C, commit 17c6a18) in 23 minutes 43 s while
+other jobs shared the machine, of which the ``ldo_fvf`` rows took 702 s. The
+extracted sign-off, with the block's DRC, LVS and extraction and the fault
+entries, is not measured yet (``misses:ci_budget_extracted``).
 
 The runs named in this document are listed in the following table.
 
 ===  ======================================================================  ==========================================
 Run  Command                                                                 Output
 ===  ======================================================================  ==========================================
-S    ``make parts block``, then ``signoff run signoff/ldo_fvf.toml``         ``build/signoff/ldo_fvf/spec/table.md`` and
-                                                                             ``values.csv``
+S    ``make parts block``, then ``signoff run signoff/ldo_fvf.toml``, on     ``build/signoff/ldo_fvf/spec/table.md`` and
+     scheme C                                                                ``values.csv``
+P    ``make block parts``, then ``signoff run signoff/ldo_fvf.toml -j 4``,   the same files
+     on scheme D
 T    ``/usr/bin/time ngspice -b run.sp`` with ``set num_threads=1`` in a     the elapsed time of each run
      copy of each bench's ``tt`` folder of run S; the 414 and 821 columns
      by the same method on the netlists of those two designs

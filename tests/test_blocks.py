@@ -121,3 +121,13 @@ def test_sub_block_corners_equal_the_locked_corners():
     with open(f"{ROOT}/signoff/ldo_fvf.limits.toml", "rb") as stream:
         locked = tomllib.load(stream)
     assert parts["corner"] == locked["corner"]
+
+
+# Each sub-block signed off alone must be the one that ldo_fvf places.
+def test_every_sub_block_alone_is_the_one_in_the_block():
+    top = catalog.build("ldo_fvf")
+    inner = {inst.name: inst.tile for inst in top.instances}
+    ea = {inst.name: inst.tile for inst in inner["ea"].instances}
+    inner["gate_driver"] = ea["driver"]
+    for name, tile in sorted(inner.items()):
+        assert catalog.build(name, tile.name).spice() == tile.spice(), name

@@ -18,7 +18,8 @@ PORTS = ["VIN", "VSS", "VREF", "VOUT", "SENSE", "FAST"]
 # doc/ldo_sizing.rst asks 523 um with the gate at 0.15 V at ss_cold, but the
 # amplifier's sink leaves the gate at 0.17 V there with 4.5 mA, so the drawn
 # width adds the margin. The sense device of the same L carries 1/1500 of the
-# pass current. The amplifier runs on a 60 nA tail of
+# pass current. Scheme D draws 200 fingers (1,000 um), which leaves its sense
+# device 1/2000. The amplifier runs on a 60 nA tail of
 # six 10 nA fingers at VTP; its loads are long nfets that stay in weak
 # inversion. The divider is 80 res_high_po segments of 50 kOhm tapped at 40.
 
@@ -55,7 +56,8 @@ DRIVER = {"pair": (2.0, 1.0), "mirror": ("nfet_01v8", 2.0, 2.0), "output": ("nfe
 # boost parts), so they carry the whole tail whatever the pair takes. The
 # cascode gate sits a fixed current times the string above the sinks' gate.
 FOLDED = {"sink": ("nfet_01v8", 16.0, 0.5), "sink_fingers": 4,
-          "cascode": ("nfet_01v8", 16.0, 0.5), "mirror": ("pfet_01v8", 8.0, 0.25), "mirror_fingers": 2,
+          "cascode": ("nfet_01v8", 16.0, 0.5),
+          "mirror": ("pfet_01v8", 8.0, 0.25), "mirror_fingers": 2,
           "unit": ("pfet_01v8", 1.0, 1.0), "replica_fingers": 4, "cascode_bias_fingers": 2,
           "copy": ("nfet_01v8", 1.0, 1.0), "load_fingers": 2,
           "boost_unit": ("pfet_01v8", 1.0, 0.5), "boost_fingers": 100, "boost_row": 20,
@@ -67,16 +69,17 @@ CONNECTIONS = ("miller", "vin", "ff")
 # paper's fixed tail with a threshold and Miller Rc and Cc, B a tail of about
 # 0.5% of the load with Rc and Cc across the upper divider half, and C adds the
 # gate driver to B's network with a tail of about 0.13% of the load. D is C with
-# the folded OTA, and may set its own driver shares, pass width and Rc.
+# the folded OTA, twice the driver's load shares, a 1,000 um pass device and
+# Rc of 8 segments (studies/loop/README.rst, section 9).
 SCHEMES = {
     "A": {"driver": False, "comp": "miller", "threshold_fingers": 10, "load_fingers": 1},
     "B": {"driver": False, "comp": "ff", "threshold_fingers": 1, "load_fingers": 8},
     "C": {"driver": True, "comp": "ff", "threshold_fingers": 1, "load_fingers": 2},
     "D": {"driver": True, "comp": "ff", "threshold_fingers": 1, "load_fingers": 2,
-          "folded": True, "tail_share": 1, "pullup_share": 2, "pass_fingers": 150,
-          "rc_segments": 20},
+          "folded": True, "tail_share": 2, "pullup_share": 4, "pass_fingers": 200,
+          "rc_segments": 8},
 }
-SCHEME = "C"
+SCHEME = "D"
 
 
 # ------------------------------------------------------------------------------

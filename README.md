@@ -184,8 +184,10 @@ until its layout exists. `doc/ldo_fvf.rst` is its datasheet.
 The studies behind the design are kept with their decks and reports in
 `studies/`: the FVF filter against its equation (`studies/fvf`), the
 detector's trip delay (`studies/detector`), the bias start-up
-(`studies/bias`) and the loop study of compensation schemes A, B and C
-(`studies/loop`), each run as its report states.
+(`studies/bias`) and the loop study of compensation schemes A to D, the
+boost path and the idle step (`studies/loop`), each run as its report
+states. Scheme D, whose folded OTA refers its output to VIN, is the block's
+default.
 
 ## 6. gm/ID tables
 
