@@ -19,7 +19,8 @@ tables and the sizing report, every sub-block of ``ldo_fvf`` in
 ``signoff/ldo_parts.toml`` with the studies, and ``ldo_fvf`` as a schematic
 in ``signoff/ldo_fvf.toml`` with scheme D, the boost path into the gate
 driver and every testbench but the aggressor's. The layout of the block
-(step 7) does not exist yet. A
+(step 7) is drawn by ``make block`` as a stack of the sub-blocks and is not
+signed off. A
 finding that nothing covers yet names the step and the ``signoff/pending``
 row that will cover it.
 
@@ -111,7 +112,7 @@ following table.
      - high
      - Mismatch can leave the boost on for good. At rest the MN2 copy of the comparator sinks the MP1 current against a pfet source of half that current. In weak inversion this 2:1 margin is n·VT·ln 2, about 18 mV of threshold error at -40 C (VT 20.1 mV, n about 1.3). With 7 mV rms of combined nfet and pfet pair mismatch that is 2.6 sigma, and about 0.5% of parts cross it. The comparator is then asserted at DC and the boost draws 10 to 30 uA against the specification's 1.5 uA Iq. The ``iq`` row and the detector study run without mismatch, and the only mismatch rows measure VOUT error, which stays within limits with the boost on.
      - When the parts are built, the detector DC case and the ``iq`` testbench run with mismatch samples at every corner. The comparator must stay off and Iq must stay below 1.5 uA at 3 sigma.
-     - In part. The row ``rest_margin`` of ``signoff/ldo_parts.toml`` holds ln(sink over source) above 0 at 3 sigma over 30 samples at every corner, with the comparator output held at half of VIN (``benches/rest.sp``, worst mean minus 3 sigma 0.61 at ``ss_cold`` and ``ss_hot``). ``iq`` of ``ldo_fvf`` stays at 0.39 to 0.68 uA in 210 samples, run by ``signoff sim`` only until the block has a layout (``misses:detector_dc_mismatch``).
+     - In part. The row ``rest_margin`` of ``signoff/ldo_parts.toml`` holds ln(sink over source) above 0 at 3 sigma over 30 samples at every corner, with the comparator output held at half of VIN (``benches/rest.sp``, worst mean minus 3 sigma 0.61 at ``ss_cold`` and ``ss_hot``). ``iq`` of ``ldo_fvf`` stays at 0.39 to 0.68 uA in 210 samples, run by ``signoff sim`` only until the block's layout is signed off (``misses:detector_dc_mismatch``).
    * - S2
      - high
      - Settling is judged against a final VOUT that may not have settled. The ``loadstep`` run ends about 60 us after the edge. An 80 mV dip whose bottom falls about 20 us after the edge and recovers with a 100 us time constant is still 54 mV low at 60 us (1.146 V). The 3% band around 1.146 V (1.112 V to 1.180 V) is entered about 4 us after the edge on the way down and the dip never leaves it, so the testbench reports about 4 us. Against 1.2 V the true settling is about 100 us, twice the specification's 50 us. With the recovery counted from the edge instead, VOUT at 60 us is 44 mV low and the true settling about 80 us, which still fails.
@@ -163,7 +164,7 @@ listed in the following table with what covers each today.
      - moderate
      - A part with 19.5 mV of comparator mismatch at -40 C rests at a margin of 0.95, so the boost stays on, and no row runs ``iq`` or the rest margin with samples.
      - The rest margin as ln of the current ratio in a sampled row at 3 sigma; ``iq`` in a sampled row where every sample holds.
-     - In part. The row ``rest_margin`` of ``signoff/ldo_parts.toml`` (30 samples, 3 sigma, every corner) passes with 7.1 to 9.2 sigma of margin. ``signoff/ldo_fvf.toml`` runs ``iq_sampled`` (0.43 to 0.82 uA in 210 samples) and ``rest_margin`` on the block (0.57 at 3 sigma at ``ss_cold`` at worst) at every corner, but as stretch rows that gate nothing until the block has a layout (``misses:detector_dc_mismatch``).
+     - In part. The row ``rest_margin`` of ``signoff/ldo_parts.toml`` (30 samples, 3 sigma, every corner) passes with 7.1 to 9.2 sigma of margin. ``signoff/ldo_fvf.toml`` runs ``iq_sampled`` (0.43 to 0.82 uA in 210 samples) and ``rest_margin`` on the block (0.57 at 3 sigma at ``ss_cold`` at worst) at every corner, but as stretch rows that gate nothing until the block's layout is signed off (``misses:detector_dc_mismatch``).
 
 4. Review of scheme D, the boost path into the driver and the floorplan
 =======================================================================

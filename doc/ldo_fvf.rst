@@ -24,7 +24,12 @@ tail, 1 uA to the gate driver's tail and 2 uA of pull-up at the gate, which
 the driver's pull-down carries (section 5).
 The block is assembled by ``adaptivetiles block ldo_fvf -o build/ldo_fvf``
 from the plans of its sub-blocks, and its reference netlist defines every
-sub-cell. It has no layout yet, so every figure below is of the schematic.
+sub-cell. Its layout, drawn by ``make block`` as a stack of the sub-blocks,
+is not signed off, and every figure below is of the schematic. On the
+layout's extraction the 3-sigma DC error fails both rows at every corner,
+the boost-off phase margin fails at ``ff_cold`` and 100 uA, the boost does
+not assert in the 100 uA to 5 mA step, and PSRR at 1 MHz fails its stretch
+row.
 
 The ports are listed in the following table.
 
@@ -139,9 +144,11 @@ fs       0.642     +0.551                -0.887
 Every corner holds ``iq`` below the specification's 1.5 uA with at least
 1.9 times margin (run P). The DC error stays within 1.76% without mismatch,
 lowest at ``ff_hot``. The divider's trim was set for scheme C and
-was not moved. With 30 mismatch samples at ``tt``, ``signoff run``
-gives 1.90% for ``vout_err_hi`` and -2.45% for ``vout_err_lo`` at 3 sigma,
-against 3% (run P). The loop study (section 9.5) gives the estimate of the
+was not moved. With 30 mismatch samples, ``signoff run`` gave 1.90% for
+``vout_err_hi`` and -2.45% for ``vout_err_lo`` at 3 sigma at ``tt`` only,
+against 3% (run P). The lower row fails at ``ff_hot`` on the schematic too,
+with -3.41% at 3 sigma, and the highest error at any corner is 2.05% at
+``ss_hot`` (run L). The loop study (section 9.5) gives the estimate of the
 folded OTA's offset from the kit's coefficients, which was 1.7 times the
 measured spread.
 
@@ -162,8 +169,9 @@ Two own rows of ``signoff/ldo_fvf.toml`` run 30 mismatch samples at each of
 the seven corners. ``iq_sampled`` holds every sample below 1.5 uA (0.45 to
 0.88 uA, highest at ``ff_hot``), and ``rest_margin`` holds the detector's rest
 margin inside the block above 0 at 3 sigma (0.50 at ``ss_cold`` at worst),
-both from the same ``signoff run`` (run P). They are stretch rows, printed but not gating, because
-an own row fails while the block has no layout. Both read one run of ``benches/block_rest.sp`` a
+both from the same ``signoff run`` (run P). They are stretch rows, printed
+but not gating, because an own row fails while ``signoff/ldo_fvf.toml`` names
+no layout. Both read one run of ``benches/block_rest.sp`` a
 sample, which takes the quiescent current and then holds the comparator node
 for the rest margin. One sample takes 4.9 s on one core (section 6).
 
@@ -175,7 +183,8 @@ mismatch samples at ``ff_cold`` and 100 uA the margin falls below 40 deg in
 3 of 29 samples (21.5 deg least), and in one more sample the loop feeds back
 positively at DC (loop study, section 9.6). PSRR at 100 kHz and 5 mA is 43.6 dB at
 ``ss_cold`` and 44.5 to 55.2 dB at the other corners, against the 40 dB row,
-and 53.4 to 55.0 dB at 1 MHz against the 50 dB stretch row. Scheme C gave
+and 53.4 to 55.0 dB at 1 MHz on the schematic, failing the 50 dB stretch row
+after extraction. Scheme C gave
 35.5 to 36.4 dB at 100 kHz (run S). The loop study
 (``studies/loop/README.rst``) gives the margins at every load, the coupling
 paths from VIN and the attempts that led to scheme D. The transient rows
@@ -249,7 +258,8 @@ table are of scheme C.
 
 The tail share slews the driver's Miller capacitor at 0.47 to 0.52 V/us, so
 the gate reaches its 5 mA point 1.0 to 1.4 us after the boost asserts, while
-the 100 mV row leaves about 13 us after the detector's 6 to 7 us. The
+the 100 mV row leaves about 13 us after the detector's 6 to 7 us on the
+schematic, and later after extraction. The
 pull-up follows the share by 0.28 to 0.36 us through a ten-segment
 ``res_high_po`` string, which halves the gate's rise as the boost asserts:
 FAST forced without load lifts the gate 47 to 50 mV for about 0.3 us, against
@@ -329,6 +339,8 @@ S    ``make parts block``, then ``signoff run signoff/ldo_fvf.toml``, on     ``b
      scheme C                                                                ``values.csv``
 P    ``make block parts``, then ``signoff run signoff/ldo_fvf.toml -j 4``,   the same files
      on scheme D
+L    ``make tiles parts block``, then ``signoff run signoff/ldo_fvf.toml``,  the same files
+     on scheme D, with the DC error rows at every corner
 T    ``/usr/bin/time ngspice -b run.sp`` with ``set num_threads=1`` in a     the elapsed time of each run
      copy of each bench's ``tt`` folder of run S; the 414 and 821 columns
      by the same method on the netlists of those two designs

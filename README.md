@@ -177,9 +177,10 @@ The regulator itself is built the same way, as a block of its sub-blocks
 The `ea` block contains the gate driver, which `adaptivetiles block
 gate_driver` builds alone; `ldo.ea(driver=False)` leaves it out.
 
-`make block` builds it and each sub-block from source, and
-`signoff/ldo_fvf.toml` holds it to the locked rows on its reference netlist
-until its layout exists. `doc/ldo_fvf.rst` is its datasheet.
+`make block` builds it and each sub-block from source and draws its layout
+(`build/ldo_fvf.gds`) as a stack of the sub-blocks. The layout is not signed
+off, so `signoff/ldo_fvf.toml` holds the block to the locked rows on its
+reference netlist. `doc/ldo_fvf.rst` is its datasheet.
 
 The studies behind the design are kept with their decks and reports in
 `studies/`: the FVF filter against its equation (`studies/fvf`), the
