@@ -310,7 +310,7 @@ Bench          Deck's run             414, s      821, s      275, s      Runs
 iq             operating point        1.7         5.3         4.6         7
 detector       two operating points,  2.4         7.8         4.9         210
                30 samples
-dcreg          DC sweep, 30 samples   4.5         16.7        6.6         30
+dcreg          DC sweep, 30 samples   4.5         16.7        6.6         210
 loop           AC, 20 points a        3.8         10.5        5.8         70
                decade, 1 mHz to
                100 MHz
@@ -322,12 +322,16 @@ startup        2.05 ms, 1 us steps    29.0        69.3        13.7        7
 =============  =====================  ==========  ==========  ==========  ======
 
 The ``spec`` group of the whole sign-off took 241 s on this machine's eight
-cores (run S), against 1,358 s on four cores with one instance a finger. The
-``detector`` bench's 210 mismatch samples are half of the simulation time.
-A clean clone of the project ran ``.ci/run`` pinned to two cores of this
-machine (``taskset -c 0,1``, run C, commit 17c6a18) in 23 minutes 43 s while
-other jobs shared the machine, of which the ``ldo_fvf`` rows took 702 s. The
-extracted sign-off, with the block's DRC, LVS and extraction and the fault
+cores (run S), against 1,358 s on four cores with one instance a finger.
+There the ``detector`` bench's 210 mismatch samples were half of the
+simulation time. The DC error rows now run at every corner, so ``dcreg``
+runs 210 samples too, and by the times of the table the two benches take
+about three quarters of it. A clean clone of the project ran ``.ci/run``
+pinned to two cores of this machine (``taskset -c 0,1``, run C) in 23 minutes
+43 s at commit 17c6a18, of which the ``ldo_fvf`` rows took 702 s, and in
+23 minutes 1 s at commit 776464e, with the DC error rows at every corner, of
+which the ``ldo_fvf`` rows took 909 s. Other jobs shared the machine in both
+runs. The extracted sign-off, with the block's DRC, LVS and extraction and the fault
 entries, is not measured yet (``misses:ci_budget_extracted``).
 
 The runs named in this document are listed in the following table.
