@@ -331,8 +331,8 @@ pinned to two cores of this machine (``taskset -c 0,1``, run C) in 23 minutes
 43 s at commit 17c6a18, of which the ``ldo_fvf`` rows took 702 s, and in
 23 minutes 1 s at commit 776464e, with the DC error rows at every corner, of
 which the ``ldo_fvf`` rows took 909 s. Other jobs shared the machine in both
-runs. The extracted sign-off, with the block's DRC, LVS and extraction and the fault
-entries, is not measured yet (``misses:ci_budget_extracted``).
+runs. The extracted sign-off, with the block's DRC, LVS and extraction and the
+fault entries, is not measured yet (``misses:ci_budget_extracted``).
 
 The runs named in this document are listed in the following table.
 
